@@ -1,0 +1,107 @@
+* rosterbias start-up: 1 us and 1 ms supply ramps, ammeters in both start paths
+.include ../spice/core.sp
+.include ../spice/rtrim.sp
+.include ../spice/startup.sp
+.include ../spice/mirror.sp
+
+.param vdd=3.3
+.param code=16
+.param ramp=1u
+.param ikat=0
+
+* SUPPLY
+VSUP sup 0 pwl(0 0 {ramp} {vdd})
+RSUP sup vdd 1                  ; source impedance
+
+.include trim_pins.inc
+
+* BLOCKS AS IN THE TOP
+* VCORE reads the core's own supply current, both branches. VKICK and VPG read
+* every current that the start-up injects into the core.
+VCORE vdd vdd_core 0
+XCORE vdd_core 0 pg pc kick rtop core
+XTRIM vdd 0 rtop t4 t3 t2 t1 t0 rtrim
+XSTART vdd 0 pg_start pc kick_start startup
+VKICK kick_start kick 0
+VPG pg_start pg 0
+XMIRROR vdd pg pc o0 o1 o2 o3 mirror
+
+* KNOWN-ANSWER SOURCE
+* Zero in the product runs. The known-answer test sets 5 nA, which the residual must read.
+IKAT 0 kick_start {ikat}
+
+.include next_stages.inc
+
+.control
+set num_threads=1
+save i(vcore) i(vkick) i(vpg) v(sup)
+let startup = 0
+let residual = 0
+let ripple = 0
+let floor_missed = 0
+
+* RAMPS
+foreach rise 1u 1m
+  alterparam ramp = $rise
+  reset
+  let t_ramp = $rise
+  let t_stop = t_ramp + 100u
+  let t_step = t_ramp / 200
+  if t_step > 1u
+    let t_step = 1u
+  end
+  * A 200 ns step limit carries the release edge at low supply, where the
+  * unlimited step ends in 'timestep too small' at -40 C.
+  tran $&t_step $&t_stop 0 200n
+
+  * FINAL CURRENT
+  let t_end = t_stop - 5u
+  meas tran final avg i(vcore) from=$&t_end to=$&t_stop
+  meas tran v_top find v(sup) at=$&t_stop
+  if final < 4.3u
+    let floor_missed = 1
+  end
+
+  * REFERENCE INSTANT
+  * The supply crossing 2.7 V, or 10 mV below its end where it ends at 2.7 V.
+  let v_ref = 2.7
+  if v_top - 0.01 < v_ref
+    let v_ref = v_top - 0.01
+  end
+  meas tran t_ref when v(sup)=$&v_ref rise=1
+
+  * LAST TIME BELOW 95 PERCENT
+  let level = 0.95 * final
+  meas tran t_last when i(vcore)=$&level cross=LAST
+  let late = (t_last - t_ref) * 1e6
+  if late > startup
+    let startup = late
+  end
+
+  * START CURRENT LEFT AFTER RELEASE
+  meas tran kick_left avg i(vkick) from=$&t_end to=$&t_stop
+  meas tran pg_left avg i(vpg) from=$&t_end to=$&t_stop
+  let left = (abs(kick_left) + abs(pg_left)) * 1e9
+  if left > residual
+    let residual = left
+  end
+
+  * RIPPLE OVER THE LAST 50 US
+  let t_window = t_stop - 50u
+  meas tran core_pp pp i(vcore) from=$&t_window to=$&t_stop
+  let ripple = core_pp / final * 100
+  echo "core_ua_$rise = $&final"
+  echo "startup_us_$rise = $&late"
+end
+
+* DEAD CORE FLOOR
+* A core under 4.3 uA, half its coldest expected current, prints the run length.
+if floor_missed > 0
+  let startup = 1100
+end
+
+echo "startup_us = $&startup"
+echo "residual_na = $&residual"
+echo "ripple_pct = $&ripple"
+.endc
+.end

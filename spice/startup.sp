@@ -1,0 +1,34 @@
+.subckt startup VDD VSS PG PC KICK
+
+* DIVIDER
+* Two long diodes keep the start current within 3x from ss at 2.7 V, -40 C to ff at 3.6 V, 125 C.
+XMDS DIVS PWU VDD VDD sg13_hv_pmos w=2u l=0.45u     ; divider switch
+XMDP VBN VBN DIVS VDD sg13_hv_pmos w=1u l=10u       ; 2.4 uA at tt
+XMDN VBN VBN VSS VSS sg13_hv_nmos w=1u l=10u        ; reference for every start current
+XMDC VBN PWU VSS VSS sg13_hv_nmos w=1u l=0.45u      ; holds VBN at VSS after release
+
+* CASCODE WILSON SOURCE INTO KICK
+XM6 WIN VBN VSS VSS sg13_hv_nmos w=3u l=10u         ; 3x divider: 3 uA at ss_cold, 9 uA at ff_hot
+XMW1 W1 W2 VDD VDD sg13_hv_pmos w=8u l=1u
+XMW2 W2 W2 VDD VDD sg13_hv_pmos w=8u l=1u           ; wide, so the Wilson fits in 2.7 V
+XMW4 WIN WIN W1 VDD sg13_hv_pmos w=8u l=1u          ; balances Vds of MW1 and MW2
+XMW3 WOUT WIN W2 VDD sg13_hv_pmos w=8u l=1u
+XMSK KICK PWU WOUT VDD sg13_hv_pmos w=1u l=0.45u    ; start switch, narrow for low leakage
+
+* SINK FROM PG
+* Kept under the release threshold, so the sink alone can never release the start-up.
+XM7 SNK VBN VSS VSS sg13_hv_nmos w=0.3u l=10u       ; 0.3x divider
+XMSG PG PWD SNK VSS sg13_hv_nmos w=1u l=0.45u       ; start switch
+
+* RELEASE SENSE
+XMS SC PG VDD VDD sg13_hv_pmos w=24u l=4.8u ng=3    ; half a core unit: half the core current
+XMSC SENSE PC SC VDD sg13_hv_pmos w=24u l=4.8u ng=3
+XM8 SENSE VBN VSS VSS sg13_hv_nmos w=0.3u l=10u     ; threshold: 0.7 uA in the half copy, 1.4 uA of core current at tt
+XCS SENSE VSS cap_cmim w=10u l=10u                  ; 150 fF, holds SENSE low through the ramp
+
+* INVERTER PAIR
+XI1P PWD SENSE VDD VDD sg13_hv_pmos w=2u l=0.45u
+XI1N PWD SENSE VSS VSS sg13_hv_nmos w=1u l=0.45u
+XI2P PWU PWD VDD VDD sg13_hv_pmos w=2u l=0.45u
+XI2N PWU PWD VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends startup
