@@ -3,6 +3,7 @@ import math
 import pytest
 
 from rosterbias.trim import (
+    DESIGN,
     PROVISIONAL,
     ReadingError,
     TrimRangeError,
@@ -222,3 +223,45 @@ def test_parse_reading_refuses_garbled_line(line):
 
 def test_bench_line_to_code():
     assert pick_code(parse_reading("iout0_code16 = 7.65e-06")) == 28
+
+
+# DESIGN PARAMETERS
+# alpha = 1.49 and lsb_fraction = 0.01525, so R_base / R(16) = 1 - 15 * 0.01525 = 0.77125,
+# ratio = (reading / target) ** (1 / 1.49) and code = 31 - (ratio - 0.77125) / 0.01525.
+DESIGN_CODES = [
+    # ratio 0.83553 gives 31 - 0.06428 / 0.01525 = 26.79
+    (0.765, 26.79, 27),
+    # ratio 1.21850 gives 31 - 0.44725 / 0.01525 = 1.67, near code 2
+    (1.342, 1.69, 2),
+    # ratio 0.80248 gives 31 - 0.03123 / 0.01525 = 28.95, near code 29
+    (0.720, 28.97, 29),
+    (1.000, 16.00, 16),
+]
+
+
+@pytest.mark.parametrize("fraction, code, picked", DESIGN_CODES)
+def test_design_codes(fraction, code, picked):
+    reading = fraction * TARGET
+    assert exact_code(reading, DESIGN) == pytest.approx(code, abs=0.02)
+    assert pick_code(reading, DESIGN) == picked
+
+
+@pytest.mark.parametrize("fraction, code, picked", DESIGN_CODES)
+def test_design_lands_within_half_a_step(fraction, code, picked):
+    reading = fraction * TARGET
+    landed = predicted_current(reading, picked, DESIGN)
+
+    # one step is at most 2.4% of current at the top of the range
+    assert abs(landed - TARGET) / TARGET < 0.012
+
+
+@pytest.mark.parametrize("fraction, picked", [(1.396, 0), (0.670, 31)])
+def test_design_ends_inside(fraction, picked):
+    # code -0.5 needs 1.3971 of target and code 31.5 needs 0.6691
+    assert pick_code(fraction * TARGET, DESIGN) == picked
+
+
+@pytest.mark.parametrize("fraction", [1.398, 0.668])
+def test_design_ends_outside(fraction):
+    with pytest.raises(TrimRangeError):
+        pick_code(fraction * TARGET, DESIGN)

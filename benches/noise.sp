@@ -1,0 +1,55 @@
+* rosterbias: output current noise of IOUT0 into its next stage
+.include ../spice/core.sp
+.include ../spice/rtrim.sp
+.include ../spice/startup.sp
+.include ../spice/mirror.sp
+.include ../spice/rosterbias.sp
+
+.param vdd=3.3
+.param code=16
+
+* SUPPLY
+VSUP sup 0 dc {vdd} ac 1
+RSUP sup vdd 1                  ; source impedance
+
+.include trim_pins.inc
+
+XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
+
+.include next_stages.inc
+
+* CURRENT TO VOLTAGE
+* One volt per ampere of IOUT0, so the output noise reads in A/rtHz.
+HSENSE nout 0 VM0 1
+RSENSE nout 0 1G
+
+* RUNNING STATE
+* The operating point can land in the dead state. These starting values steer it to
+* the running one, and the floor below catches a miss.
+.nodeset v(xdut.pg)={vdd-0.83} v(xdut.pc)={vdd-1.22} v(xdut.kick)=1.12 v(xdut.rtop)=0.08
++ v(xdut.xcore.gn)=0.73 v(xdut.xcore.y1)=0.30 v(xdut.xcore.y2)=0.39
++ v(xdut.xcore.x3)={vdd-0.27} v(xdut.xcore.x4)={vdd-0.27}
++ v(xdut.xmirror.x0)={vdd-0.27} v(xdut.xmirror.x1)={vdd-0.27}
++ v(xdut.xmirror.x2)={vdd-0.27} v(xdut.xmirror.x3)={vdd-0.27}
++ v(xdut.xstart.sense)={vdd} v(xdut.xstart.sc)={vdd} v(xdut.xstart.pwd)=0 v(xdut.xstart.pwu)={vdd}
++ v(xdut.xstart.vbn)=0 v(xdut.xstart.w2)={vdd-0.22} v(xdut.xstart.wout)={vdd-0.22}
+
+.control
+set num_threads=1
+op
+let i_out = i(vm0)
+noise v(nout) vsup lin 1 1k 1k
+setplot noise1
+let in_1k_pa = onoise_spectrum * 1e12
+let i_out = op1.i_out
+
+* DEAD CORE FLOOR
+* A core below half its coldest expected branch current (4.3 uA at -40 C) prints 1000.
+if i_out < 4.3u
+  let in_1k_pa = 1000
+end
+
+echo "in_1k_pa = $&in_1k_pa"
+echo "iout0_ua = $&i_out"
+.endc
+.end

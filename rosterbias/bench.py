@@ -1,0 +1,111 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/osdi"
+LEAVES = ["core", "rtrim", "startup", "mirror"]
+OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FATAL = ("simulation(s) aborted", "Timestep too small", "no such vector", "Error:", "failed!")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def top_deck(header, netlist, cell, vdd, control, code=16):
+    fixtures = ROOT / "benches"
+
+    # signoff's netlist holds the bench's own cell; the other leaves come from spice/
+    leaves = "".join(f".include {ROOT / 'spice' / leaf}.sp\n" for leaf in LEAVES if leaf != cell)
+    return f"""* rosterbias command bench
+.include {header}
+.include {netlist}
+{leaves}.include {ROOT / "spice" / "rosterbias.sp"}
+
+.param vdd={vdd}
+.param code={code}
+
+VSUP sup 0 pwl(0 0 1u {{vdd}})
+RSUP sup vdd 1
+.include {fixtures / "trim_pins.inc"}
+
+XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
+
+.include {fixtures / "next_stages.inc"}
+
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def settled_outputs(label):
+    lines = ["tran 20n 60u"]
+    for output in range(4):
+        lines.append(f"meas tran i{output} avg i(vm{output}) from=50u to=60u")
+        lines.append(f'echo "{label}_iout{output} = $&i{output}"')
+    return "\n".join(lines)
+
+
+def run_ngspice(deck, folder, stem):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # kit models
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_MODELS
+    init = "".join(f"osdi '{kit / model}'\n" for model in OSDI_MODELS)
+    (folder / ".spiceinit").write_text(init)
+
+    path = folder / f"{stem}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / f"{stem}.log").write_text(log)
+
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode}, see {folder / stem}.log")
+    for line in log.splitlines():
+        if any(sign in line for sign in FATAL):
+            raise BenchError(f"ngspice: {line.strip()} (see {folder / stem}.log)")
+    return log
+
+
+def figures(log, names):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable figure: {line.strip()}") from None
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"figures missing from the run: {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def room_trim(env, cell, codes=(15, 16, 17)):
+    # Production tests at 27 C and 3.3 V whatever the corner. A reset restores the
+    # header's .temp, so the temperature is set again after each one.
+    control = ["alterparam vdd=3.3"]
+    for code in codes:
+        control += [f"alterparam code={code}", "reset", "option temp=27", settled_outputs(f"code{code}")]
+    deck = top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell, 3.3, "\n".join(control))
+    log = run_ngspice(deck, env["SIGNOFF_DIR"], "trim_search")
+    return figures(log, [f"code{code}_iout0" for code in codes])
