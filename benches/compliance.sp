@@ -11,6 +11,7 @@
 * SUPPLY
 VSUP sup 0 pwl(0 0 1u {vdd})
 RSUP sup vdd 1                  ; source impedance
+CSUP vdd 0 100p                 ; supply decoupling
 
 .include trim_pins.inc
 
@@ -67,7 +68,7 @@ XR32B r32 r32 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
 .control
 set num_threads=1
 save i(vsw0) i(vsw1) i(vsw2) i(vsw3)
-tran 50n 130u
+tran 50n 130u 0 200n
 
 * LEVEL READINGS
 let worst = 0

@@ -16,6 +16,7 @@ VSUP sup 0 pwl(0 0 1u 2.7 60u 2.7 60.1u 2.8 80u 2.8 80.1u 2.9 100u 2.9 100.1u 3.
 + 120u 3.0 120.1u 3.1 140u 3.1 140.1u 3.2 160u 3.2 160.1u 3.3 180u 3.3 180.1u 3.4
 + 200u 3.4 200.1u 3.5 220u 3.5 220.1u 3.6 240u 3.6)
 RSUP sup vdd 1                  ; source impedance
+CSUP vdd 0 100p                 ; supply decoupling
 
 .include trim_pins.inc
 
@@ -26,7 +27,7 @@ XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
 .control
 set num_threads=1
 save i(vm0) i(vm1) i(vm2) i(vm3)
-tran 50n 240u
+tran 50n 240u 0 200n
 
 * STEP READINGS
 let worst = 0

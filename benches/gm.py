@@ -25,7 +25,7 @@ def main():
     for index, temperature in enumerate(TEMPERATURES):
         control += [
             f"option temp={temperature}",
-            "tran 20n 60u",
+            "tran 20n 60u 0 200n",
             f"meas tran iout{index} avg i(vm0) from=50u to=60u",
             # the device's gm at the last time point
             f"let gm{index} = @n.xr0a.nsg13_hv_nmos[gm] + @n.xr0b.nsg13_hv_nmos[gm]",

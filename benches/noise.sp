@@ -11,6 +11,7 @@
 * SUPPLY
 VSUP sup 0 dc {vdd} ac 1
 RSUP sup vdd 1                  ; source impedance
+CSUP vdd 0 100p                 ; supply decoupling
 
 .include trim_pins.inc
 

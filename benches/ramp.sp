@@ -11,6 +11,7 @@
 * SUPPLY
 VSUP sup 0 pwl(0 0 1u {vdd})
 RSUP sup vdd 1                  ; source impedance
+CSUP vdd 0 100p                 ; supply decoupling
 
 .include trim_pins.inc
 
@@ -22,7 +23,8 @@ XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
 .control
 set num_threads=1
 save i(vm0) i(vm1) i(vm2) i(vm3) i(vsup) v(xdut.xstart.pwd) v(xdut.xstart.pwu)
-tran 20n 100u
+* The step limit carries the release edge, where an unlimited step can stop the run.
+tran 20n 100u 0 200n
 
 * SETTLED CURRENTS
 meas tran i0 avg i(vm0) from=90u to=100u

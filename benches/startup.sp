@@ -12,6 +12,7 @@
 * SUPPLY
 VSUP sup 0 pwl(0 0 {ramp} {vdd})
 RSUP sup vdd 1                  ; source impedance
+CSUP vdd 0 100p                 ; supply decoupling
 
 .include trim_pins.inc
 
@@ -38,7 +39,6 @@ save i(vcore) i(vkick) i(vpg) v(sup)
 let startup = 0
 let residual = 0
 let ripple = 0
-let floor_missed = 0
 
 * RAMPS
 foreach rise 1u 1m
@@ -58,22 +58,33 @@ foreach rise 1u 1m
   let t_end = t_stop - 5u
   meas tran final avg i(vcore) from=$&t_end to=$&t_stop
   meas tran v_top find v(sup) at=$&t_stop
+  * DEAD CORE FLOOR
+  * A core under 4.3 uA, half its coldest expected current, prints the run length
+  * as its start-up time and a ripple of 100%.
   if final < 4.3u
-    let floor_missed = 1
-  end
+    let late = t_stop * 1e6
+    let ripple = 100
+  else
 
-  * REFERENCE INSTANT
-  * The supply crossing 2.7 V, or 10 mV below its end where it ends at 2.7 V.
-  let v_ref = 2.7
-  if v_top - 0.01 < v_ref
-    let v_ref = v_top - 0.01
-  end
-  meas tran t_ref when v(sup)=$&v_ref rise=1
+    * REFERENCE INSTANT
+    * The supply crossing 2.7 V, or 10 mV below its end where it ends at 2.7 V.
+    let v_ref = 2.7
+    if v_top - 0.01 < v_ref
+      let v_ref = v_top - 0.01
+    end
+    meas tran t_ref when v(sup)=$&v_ref rise=1
 
-  * LAST TIME BELOW 95 PERCENT
-  let level = 0.95 * final
-  meas tran t_last when i(vcore)=$&level cross=LAST
-  let late = (t_last - t_ref) * 1e6
+    * LAST TIME BELOW 95 PERCENT
+    let level = 0.95 * final
+    meas tran t_last when i(vcore)=$&level cross=LAST
+    let late = (t_last - t_ref) * 1e6
+
+    * RIPPLE OVER THE LAST 50 US
+    * The 1 ms run comes last, so its value is the one printed.
+    let t_window = t_stop - 50u
+    meas tran core_pp pp i(vcore) from=$&t_window to=$&t_stop
+    let ripple = core_pp / final * 100
+  end
   if late > startup
     let startup = late
   end
@@ -86,18 +97,9 @@ foreach rise 1u 1m
     let residual = left
   end
 
-  * RIPPLE OVER THE LAST 50 US
-  let t_window = t_stop - 50u
-  meas tran core_pp pp i(vcore) from=$&t_window to=$&t_stop
-  let ripple = core_pp / final * 100
-  echo "core_ua_$rise = $&final"
+  let final_ua = final * 1e6
+  echo "core_ua_$rise = $&final_ua"
   echo "startup_us_$rise = $&late"
-end
-
-* DEAD CORE FLOOR
-* A core under 4.3 uA, half its coldest expected current, prints the run length.
-if floor_missed > 0
-  let startup = 1100
 end
 
 echo "startup_us = $&startup"

@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/osdi"
 LEAVES = ["core", "rtrim", "startup", "mirror"]
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+TYPICAL_MODELS = ["cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FATAL = ("simulation(s) aborted", "Timestep too small", "no such vector", "Error:", "failed!")
 
@@ -38,6 +39,7 @@ def top_deck(header, netlist, cell, vdd, control, code=16):
 
 VSUP sup 0 pwl(0 0 1u {{vdd}})
 RSUP sup vdd 1
+CSUP vdd 0 100p
 .include {fixtures / "trim_pins.inc"}
 
 XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
@@ -53,7 +55,8 @@ set num_threads=1
 
 
 def settled_outputs(label):
-    lines = ["tran 20n 60u"]
+    # The step limit carries the release edge, where an unlimited step can stop the run.
+    lines = ["tran 20n 60u 0 200n"]
     for output in range(4):
         lines.append(f"meas tran i{output} avg i(vm{output}) from=50u to=60u")
         lines.append(f'echo "{label}_iout{output} = $&i{output}"')
@@ -109,3 +112,21 @@ def room_trim(env, cell, codes=(15, 16, 17)):
     deck = top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell, 3.3, "\n".join(control))
     log = run_ngspice(deck, env["SIGNOFF_DIR"], "trim_search")
     return figures(log, [f"code{code}_iout0" for code in codes])
+
+
+def standalone(deck_name, parameters=None):
+    # A bench deck run outside signoff: typical kit models, absolute includes.
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    text = (ROOT / "benches" / deck_name).read_text()
+    text = re.sub(r"^\.include \.\./", f".include {ROOT}/", text, flags=re.M)
+    text = re.sub(r"^\.include (\w+\.inc)", rf".include {ROOT}/benches/\1", text, flags=re.M)
+
+    title, rest = text.split("\n", 1)
+    models = [f".lib {kit / model}" for model in TYPICAL_MODELS] + [".temp 27"]
+    text = "\n".join([title] + models + [rest])
+
+    for name, value in (parameters or {}).items():
+        text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"deck {deck_name} has no .param {name}")
+    return text

@@ -15,10 +15,17 @@ XMW4 WIN WIN W1 VDD sg13_hv_pmos w=8u l=1u          ; balances Vds of MW1 and MW
 XMW3 WOUT WIN W2 VDD sg13_hv_pmos w=8u l=1u
 XMSK KICK PWU WOUT VDD sg13_hv_pmos w=1u l=0.45u    ; start switch, narrow for low leakage
 
+* OFF-STATE CLAMPS
+* After release the Wilson's nodes and the sink node would float between off devices.
+* These hold them at a rail, which also stops the transient solver on the release edge.
+XMCW WIN PWD VDD VDD sg13_hv_pmos w=1u l=0.45u      ; Wilson gates to VDD
+XMCO WOUT PWD VDD VDD sg13_hv_pmos w=1u l=0.45u     ; switch source to VDD
+
 * SINK FROM PG
 * Kept under the release threshold, so the sink alone can never release the start-up.
 XM7 SNK VBN VSS VSS sg13_hv_nmos w=0.3u l=10u       ; 0.3x divider
 XMSG PG PWD SNK VSS sg13_hv_nmos w=1u l=0.45u       ; start switch
+XMCS SNK PWU VSS VSS sg13_hv_nmos w=1u l=0.45u      ; sink node to VSS after release
 
 * RELEASE SENSE
 XMS SC PG VDD VDD sg13_hv_pmos w=24u l=4.8u ng=3    ; half a core unit: half the core current

@@ -1,0 +1,57 @@
+Design notes
+============
+
+Failures met while designing, each with its cause and the fix that stands.
+
+Cascode bias branches could not be kicked
+-----------------------------------------
+
+The plan biased the cascodes from two small branches mirrored off PG and KICK.
+With the core dead, both branches are dead too, so a current into KICK found the
+NMOS cascodes off. We replaced both branches with self-biased cascodes: 80 kohm of
+rppd carries each branch current between the cascode gate line and the main gate
+line. A current injected at KICK now flows through the string into M1 and opens
+both NMOS cascodes, and M2 then pulls PG down by itself. The bias costs no supply
+current, and because both the resistor drop and the saturation voltage of M1 scale
+with the current times the core resistor, the margin holds over temperature.
+
+Release edge stops the 1 ms ramp at -40 C
+-----------------------------------------
+
+At tt and -40 C the 1 ms ramp run ended in "timestep too small" at 0.497 ms, as the
+sense tripped at a supply of about 1.6 V. Gear integration with an unlimited step
+could not follow the inverter pair switching at that supply. A 200 ns step limit on
+both start-up runs carries the edge and costs about 8 s a run.
+
+Noise operating point landed nowhere
+------------------------------------
+
+The ``.noise`` analysis computes its own operating point, and with only PG, PC and
+KICK set it failed to converge (gmin and source stepping both failed). The noise
+bench now sets every internal node of the core, the mirror and the start-up latch
+to its running value, and prints 1000 pA/rtHz if IOUT0 is below the floor, so a
+dead operating point cannot pass.
+
+Temperature reset by each reset
+-------------------------------
+
+In the command benches, ``option temp`` before a ``reset`` was lost, because the
+reset restores the ``.temp`` of signoff's header. The gm sweep first showed the same
+gm at every temperature. The trim search now sets ``option temp=27`` after each
+reset, and the gm sweep changes temperature without a reset.
+
+Command bench netlist holds one cell
+------------------------------------
+
+A command bench gets only its own ``cell`` in ``$SIGNOFF_NETLIST``. The trim bench
+first failed on an unknown ``rtrim`` subcircuit. The decks of ``rosterbias/bench.py``
+include the other leaves from ``spice/``. Once a leaf is drawn, its extracted
+netlist must replace the schematic there too.
+
+Inverters at mid-supply during the ramp
+---------------------------------------
+
+Below about 0.7 V of supply both inverters of the release pair sit near mid-supply,
+and PWU crossed 0.5 V for 0.2 us at ss_cold. The release bench first read this as a
+trip at zero current. It now reads PWU from 2 us on. The glitch does nothing in the
+macro, because no start current can flow at that supply.
