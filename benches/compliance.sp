@@ -11,7 +11,7 @@
 * SUPPLY
 VSUP sup 0 pwl(0 0 1u {vdd})
 RSUP sup vdd 1                  ; source impedance
-CSUP vdd 0 100p                 ; supply decoupling
+CSUP vdd 0 1n                   ; supply decoupling
 
 .include trim_pins.inc
 

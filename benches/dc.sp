@@ -16,7 +16,7 @@ VSUP sup 0 pwl(0 0 1u 2.7 60u 2.7 60.1u 2.8 80u 2.8 80.1u 2.9 100u 2.9 100.1u 3.
 + 120u 3.0 120.1u 3.1 140u 3.1 140.1u 3.2 160u 3.2 160.1u 3.3 180u 3.3 180.1u 3.4
 + 200u 3.4 200.1u 3.5 220u 3.5 220.1u 3.6 240u 3.6)
 RSUP sup vdd 1                  ; source impedance
-CSUP vdd 0 100p                 ; supply decoupling
+CSUP vdd 0 1n                   ; supply decoupling
 
 .include trim_pins.inc
 

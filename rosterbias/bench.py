@@ -39,7 +39,7 @@ def top_deck(header, netlist, cell, vdd, control, code=16):
 
 VSUP sup 0 pwl(0 0 1u {{vdd}})
 RSUP sup vdd 1
-CSUP vdd 0 100p
+CSUP vdd 0 1n
 .include {fixtures / "trim_pins.inc"}
 
 XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias

@@ -43,7 +43,11 @@ XM2C Y2 GN RTOP VSS sg13_hv_nmos w=20u l=4.8u ng=2
 XM2D Y2 GN RTOP VSS sg13_hv_nmos w=20u l=4.8u ng=2
 
 * PG FILTER
-XCPG PG VDD cap_cmim w=40u l=40u   ; 2.4 pF, holds Vsg through supply steps
+* The kit's cap_cmim carries a 55 mohm series resistor, whose internal node stopped the
+* transient solver on the release edge. One kohm of rppd in series sets that node's time
+* constant to 2.4 ns and leaves the filter unchanged below 60 MHz.
+XCPG PGF VDD cap_cmim w=40u l=40u     ; 2.4 pF, holds Vsg through supply steps
+XRPG PG PGF VSS rppd w=1u l=3.5u b=0  ; 1 kohm
 
 * WIRE LOAD ESTIMATES
 XWPG PG VSS cparasitic c=60f     ; estimate: PG runs to the mirror and sense

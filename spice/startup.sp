@@ -16,10 +16,10 @@ XMW3 WOUT WIN W2 VDD sg13_hv_pmos w=8u l=1u
 XMSK KICK PWU WOUT VDD sg13_hv_pmos w=1u l=0.45u    ; start switch, narrow for low leakage
 
 * OFF-STATE CLAMPS
-* After release the Wilson's nodes and the sink node would float between off devices.
+* After release the Wilson's gates and the sink node would float between off devices.
 * These hold them at a rail, which also stops the transient solver on the release edge.
+* A clamp on WOUT was tried and stopped the solver on the release edge instead.
 XMCW WIN PWD VDD VDD sg13_hv_pmos w=1u l=0.45u      ; Wilson gates to VDD
-XMCO WOUT PWD VDD VDD sg13_hv_pmos w=1u l=0.45u     ; switch source to VDD
 
 * SINK FROM PG
 * Kept under the release threshold, so the sink alone can never release the start-up.
