@@ -15,13 +15,29 @@ both NMOS cascodes, and M2 then pulls PG down by itself. The bias costs no suppl
 current, and because both the resistor drop and the saturation voltage of M1 scale
 with the current times the core resistor, the margin holds over temperature.
 
-Release edge stops the 1 ms ramp at -40 C
------------------------------------------
+Release edge stops the transient solver
+---------------------------------------
 
-At tt and -40 C the 1 ms ramp run ended in "timestep too small" at 0.497 ms, as the
-sense tripped at a supply of about 1.6 V. Gear integration with an unlimited step
-could not follow the inverter pair switching at that supply. A 200 ns step limit on
-both start-up runs carries the edge and costs about 8 s a run.
+Runs that pass through the release edge ended in "timestep too small" at the node
+VDD, first at tt and -40 C in the 1 ms ramp (release at a supply of 1.64 V), then in
+up to 13 of the 30 mismatch seeds of the trim bench. Each step below was tried on
+the failing decks, and the ones that stand are:
+
+- A 200 ns step limit on every transient.
+- One kohm of rppd in series with the PG filter cap. The kit's cap_cmim model has a
+  55 mohm series resistor, and its internal node (a 0.13 ps time constant with
+  2.4 pF) stopped the solver. An ideal capacitor in its place also passed, which
+  showed the cause.
+- Clamps that hold the Wilson gates at VDD and the sink node at VSS after release,
+  where they floated between off devices. A clamp on the switch source WOUT made the
+  failures worse and was removed.
+- A charge tolerance of 1e-15 (chgtol) in the signoff configuration.
+- 1 nF of decoupling beside the benches' 1 ohm supply resistance. With 100 pF the
+  1 ms run at tt and -40 C still failed, and a tighter reltol of 1e-5 or a 50 ns step
+  limit also passed it.
+
+With these, every run of `signoff run` completes. The edge remains numerically
+delicate, so a change to the start-up should be followed by a whole run.
 
 Noise operating point landed nowhere
 ------------------------------------
