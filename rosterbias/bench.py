@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -121,8 +122,12 @@ def standalone(deck_name, parameters=None):
     text = re.sub(r"^\.include \.\./", f".include {ROOT}/", text, flags=re.M)
     text = re.sub(r"^\.include (\w+\.inc)", rf".include {ROOT}/benches/\1", text, flags=re.M)
 
+    # the simulator options of the signoff configuration
+    with open(ROOT / "signoff" / "rosterbias.toml", "rb") as config:
+        options = tomllib.load(config)["spice"]["options"]
+
     title, rest = text.split("\n", 1)
-    models = [f".lib {kit / model}" for model in TYPICAL_MODELS] + [".temp 27"]
+    models = [f".lib {kit / model}" for model in TYPICAL_MODELS] + [".temp 27", f".option {options}"]
     text = "\n".join([title] + models + [rest])
 
     for name, value in (parameters or {}).items():
