@@ -1,7 +1,7 @@
 .subckt core VDD VSS PG PC KICK RTOP
 
 * PMOS LOADS
-XM3 X3 PG VDD VDD sg13_hv_pmos w=48u l=4.8u ng=6     ; output unit, 230 um2, gm/ID 9 at 5 uA
+XM3 X3 PG VDD VDD sg13_hv_pmos w=48u l=4.8u ng=6     ; 230 um2 unit: 0.10 uA/um, gm/ID 9 in tables/gmid_summary.csv
 XM3C KICK PC X3 VDD sg13_hv_pmos w=48u l=4.8u ng=6   ; same unit, so PC sets both drains alike
 XM4 X4 PG VDD VDD sg13_hv_pmos w=48u l=4.8u ng=6
 XM4C PG PC X4 VDD sg13_hv_pmos w=48u l=4.8u ng=6
@@ -31,7 +31,7 @@ XRN7 N6 N7 VSS rppd w=0.5u l=19.2u b=0
 XRN8 N7 GN VSS rppd w=0.5u l=19.2u b=0
 
 * NMOS PAIR, K = 4
-XM1C GN KICK Y1 VSS sg13_hv_nmos w=20u l=4.8u ng=2   ; 96 um2 unit, gm/ID 10 at 5 uA
+XM1C GN KICK Y1 VSS sg13_hv_nmos w=20u l=4.8u ng=2   ; 96 um2 unit: 0.25 uA/um, gm/ID 10 in tables/gmid_summary.csv
 XM1 Y1 GN VSS VSS sg13_hv_nmos w=20u l=4.8u ng=2     ; 96 um2 for 1.8% mismatch and low flicker
 XM2CA PC KICK Y2 VSS sg13_hv_nmos w=20u l=4.8u ng=2
 XM2CB PC KICK Y2 VSS sg13_hv_nmos w=20u l=4.8u ng=2

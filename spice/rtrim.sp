@@ -7,57 +7,57 @@
 
 * bit 0: half a unit
 XRbit0_1 tap1 VSS VSS rppd w=2u l=3.675u b=0 ; 2 units in parallel: bit 0
-XRbit0_2 tap1 VSS VSS rppd w=2u l=3.675u b=0 ; 2 units in parallel: bit 0
+XRbit0_2 tap1 VSS VSS rppd w=2u l=3.675u b=0
 
 * bit 1: one unit
 XRbit1_1 tap2 tap1 VSS rppd w=2u l=3.675u b=0 ; 1 unit: bit 1
 
 * bit 2: 2 units
 XRbit2_1 tap3 bit2_1 VSS rppd w=2u l=3.675u b=0 ; 2 units in series: bit 2
-XRbit2_2 bit2_1 tap2 VSS rppd w=2u l=3.675u b=0 ; 2 units in series: bit 2
+XRbit2_2 bit2_1 tap2 VSS rppd w=2u l=3.675u b=0
 
 * bit 3: 4 units
 XRbit3_1 tap4 bit3_1 VSS rppd w=2u l=3.675u b=0 ; 4 units in series: bit 3
-XRbit3_2 bit3_1 bit3_2 VSS rppd w=2u l=3.675u b=0 ; 4 units in series: bit 3
-XRbit3_3 bit3_2 bit3_3 VSS rppd w=2u l=3.675u b=0 ; 4 units in series: bit 3
-XRbit3_4 bit3_3 tap3 VSS rppd w=2u l=3.675u b=0 ; 4 units in series: bit 3
+XRbit3_2 bit3_1 bit3_2 VSS rppd w=2u l=3.675u b=0
+XRbit3_3 bit3_2 bit3_3 VSS rppd w=2u l=3.675u b=0
+XRbit3_4 bit3_3 tap3 VSS rppd w=2u l=3.675u b=0
 
 * bit 4: 8 units
 XRbit4_1 tap5 bit4_1 VSS rppd w=2u l=3.675u b=0 ; 8 units in series: bit 4
-XRbit4_2 bit4_1 bit4_2 VSS rppd w=2u l=3.675u b=0 ; 8 units in series: bit 4
-XRbit4_3 bit4_2 bit4_3 VSS rppd w=2u l=3.675u b=0 ; 8 units in series: bit 4
-XRbit4_4 bit4_3 bit4_4 VSS rppd w=2u l=3.675u b=0 ; 8 units in series: bit 4
-XRbit4_5 bit4_4 bit4_5 VSS rppd w=2u l=3.675u b=0 ; 8 units in series: bit 4
-XRbit4_6 bit4_5 bit4_6 VSS rppd w=2u l=3.675u b=0 ; 8 units in series: bit 4
-XRbit4_7 bit4_6 bit4_7 VSS rppd w=2u l=3.675u b=0 ; 8 units in series: bit 4
-XRbit4_8 bit4_7 tap4 VSS rppd w=2u l=3.675u b=0 ; 8 units in series: bit 4
+XRbit4_2 bit4_1 bit4_2 VSS rppd w=2u l=3.675u b=0
+XRbit4_3 bit4_2 bit4_3 VSS rppd w=2u l=3.675u b=0
+XRbit4_4 bit4_3 bit4_4 VSS rppd w=2u l=3.675u b=0
+XRbit4_5 bit4_4 bit4_5 VSS rppd w=2u l=3.675u b=0
+XRbit4_6 bit4_5 bit4_6 VSS rppd w=2u l=3.675u b=0
+XRbit4_7 bit4_6 bit4_7 VSS rppd w=2u l=3.675u b=0
+XRbit4_8 bit4_7 tap4 VSS rppd w=2u l=3.675u b=0
 
 * base: 25 units
 XRbase1 RTOP base_1 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase2 base_1 base_2 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase3 base_2 base_3 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase4 base_3 base_4 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase5 base_4 base_5 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase6 base_5 base_6 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase7 base_6 base_7 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase8 base_7 base_8 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase9 base_8 base_9 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase10 base_9 base_10 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase11 base_10 base_11 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase12 base_11 base_12 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase13 base_12 base_13 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase14 base_13 base_14 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase15 base_14 base_15 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase16 base_15 base_16 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase17 base_16 base_17 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase18 base_17 base_18 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase19 base_18 base_19 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase20 base_19 base_20 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase21 base_20 base_21 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase22 base_21 base_22 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase23 base_22 base_23 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase24 base_23 base_24 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
-XRbase25 base_24 tap5 VSS rppd w=2u l=3.675u b=0 ; 25 units in series: base
+XRbase2 base_1 base_2 VSS rppd w=2u l=3.675u b=0
+XRbase3 base_2 base_3 VSS rppd w=2u l=3.675u b=0
+XRbase4 base_3 base_4 VSS rppd w=2u l=3.675u b=0
+XRbase5 base_4 base_5 VSS rppd w=2u l=3.675u b=0
+XRbase6 base_5 base_6 VSS rppd w=2u l=3.675u b=0
+XRbase7 base_6 base_7 VSS rppd w=2u l=3.675u b=0
+XRbase8 base_7 base_8 VSS rppd w=2u l=3.675u b=0
+XRbase9 base_8 base_9 VSS rppd w=2u l=3.675u b=0
+XRbase10 base_9 base_10 VSS rppd w=2u l=3.675u b=0
+XRbase11 base_10 base_11 VSS rppd w=2u l=3.675u b=0
+XRbase12 base_11 base_12 VSS rppd w=2u l=3.675u b=0
+XRbase13 base_12 base_13 VSS rppd w=2u l=3.675u b=0
+XRbase14 base_13 base_14 VSS rppd w=2u l=3.675u b=0
+XRbase15 base_14 base_15 VSS rppd w=2u l=3.675u b=0
+XRbase16 base_15 base_16 VSS rppd w=2u l=3.675u b=0
+XRbase17 base_16 base_17 VSS rppd w=2u l=3.675u b=0
+XRbase18 base_17 base_18 VSS rppd w=2u l=3.675u b=0
+XRbase19 base_18 base_19 VSS rppd w=2u l=3.675u b=0
+XRbase20 base_19 base_20 VSS rppd w=2u l=3.675u b=0
+XRbase21 base_20 base_21 VSS rppd w=2u l=3.675u b=0
+XRbase22 base_21 base_22 VSS rppd w=2u l=3.675u b=0
+XRbase23 base_22 base_23 VSS rppd w=2u l=3.675u b=0
+XRbase24 base_23 base_24 VSS rppd w=2u l=3.675u b=0
+XRbase25 base_24 tap5 VSS rppd w=2u l=3.675u b=0
 
 * SWITCHES
 * Each bit's switch has half the fingers of the bit below it, so its Ron is 2^i Ron0 and
@@ -76,32 +76,32 @@ XMswitch4 tap5 gate4 tap4 VSS sg13_hv_nmos w=50u l=0.45u ng=5 ; 16 Ron0 = 28 ohm
 
 * bit 4
 XMfirst_pmos4 trim4_inverted TRIM4 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; small, static
-XMfirst_nmos4 trim4_inverted TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small, static
-XMsecond_pmos4 gate4 trim4_inverted VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; small, static
-XMsecond_nmos4 gate4 trim4_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small, static
+XMfirst_nmos4 trim4_inverted TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMsecond_pmos4 gate4 trim4_inverted VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMsecond_nmos4 gate4 trim4_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * bit 3
-XMfirst_pmos3 trim3_inverted TRIM3 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; small, static
-XMfirst_nmos3 trim3_inverted TRIM3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small, static
-XMsecond_pmos3 gate3 trim3_inverted VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; small, static
-XMsecond_nmos3 gate3 trim3_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small, static
+XMfirst_pmos3 trim3_inverted TRIM3 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMfirst_nmos3 trim3_inverted TRIM3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMsecond_pmos3 gate3 trim3_inverted VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMsecond_nmos3 gate3 trim3_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * bit 2
-XMfirst_pmos2 trim2_inverted TRIM2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; small, static
-XMfirst_nmos2 trim2_inverted TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small, static
-XMsecond_pmos2 gate2 trim2_inverted VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; small, static
-XMsecond_nmos2 gate2 trim2_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small, static
+XMfirst_pmos2 trim2_inverted TRIM2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMfirst_nmos2 trim2_inverted TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMsecond_pmos2 gate2 trim2_inverted VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMsecond_nmos2 gate2 trim2_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * bit 1
-XMfirst_pmos1 trim1_inverted TRIM1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; small, static
-XMfirst_nmos1 trim1_inverted TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small, static
-XMsecond_pmos1 gate1 trim1_inverted VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; small, static
-XMsecond_nmos1 gate1 trim1_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small, static
+XMfirst_pmos1 trim1_inverted TRIM1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMfirst_nmos1 trim1_inverted TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMsecond_pmos1 gate1 trim1_inverted VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMsecond_nmos1 gate1 trim1_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * bit 0
-XMfirst_pmos0 trim0_inverted TRIM0 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; small, static
-XMfirst_nmos0 trim0_inverted TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small, static
-XMsecond_pmos0 gate0 trim0_inverted VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; small, static
-XMsecond_nmos0 gate0 trim0_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small, static
+XMfirst_pmos0 trim0_inverted TRIM0 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMfirst_nmos0 trim0_inverted TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMsecond_pmos0 gate0 trim0_inverted VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMsecond_nmos0 gate0 trim0_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 .ends
