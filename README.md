@@ -32,7 +32,8 @@ and the divider switch off, leaving no static current in the start-up.
 ## Results
 
 All figures are on the schematic (transistors, kit rppd and cap_cmim, estimated wire loads),
-from `signoff run signoff/rosterbias.toml` on this tree. The worst value over the corners tt
+from the `signoff run signoff/rosterbias.toml` that `.ci/run` makes on this tree (its table is
+build/signoff/rosterbias/spec/table.md). The worst value over the corners tt
 (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C) is given.
 
 | Row | Limit | Worst | Where |
