@@ -7,7 +7,6 @@ from rosterbias import bench, measure, trim
 
 CELL = "core"
 TEMPERATURES = [-40, 0, 27, 85, 125]
-FLOOR = 4.3e-6          # half the coldest expected output current
 
 
 def main():
@@ -44,7 +43,7 @@ def main():
         print(f"iout0_{label}c_ua = {current * 1e6:.6g}")
 
     drift = measure.drift_pct(gms, gms[TEMPERATURES.index(27)])
-    if min(currents) < FLOOR:
+    if min(currents) < bench.OUTPUT_FLOOR:
         drift = 1000
     print(f"gm_drift_pct = {drift:.6g}")
 

@@ -7,7 +7,6 @@ from rosterbias import bench, measure, trim
 
 CELL = "rtrim"
 CODES = [15, 16, 17]
-FLOOR = 4.3e-6          # half the coldest expected output current
 TARGET = 10e-6
 
 
@@ -35,7 +34,7 @@ def main():
     # DESIGN-REVIEW CHECKS
     # The output must rise from code 15 to 16 to 17, and the core must run.
     rising = readings[0] < readings[1] < readings[2]
-    running = min(readings + outputs) > FLOOR
+    running = min(readings + outputs) > bench.OUTPUT_FLOOR
     print(f"code_rising = {int(rising)}")
     if not (rising and running):
         error = 1000

@@ -48,6 +48,11 @@ bench now sets every internal node of the core, the mirror and the start-up latc
 to its running value, and prints 1000 pA/rtHz if IOUT0 is below the floor, so a
 dead operating point cannot pass.
 
+The floor reads IOUT0 from the first operating point, while ``.noise`` solves its
+own from the same starting values, so the two could in principle differ. The three
+corners give 15.1 to 15.7 pA/rtHz, which a dead core could not, but the noise figure
+has no floor of its own.
+
 Temperature reset by each reset
 -------------------------------
 

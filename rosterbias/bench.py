@@ -5,7 +5,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/osdi"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+OUTPUT_FLOOR = 4.3e-6     # half the coldest expected output current
 LEAVES = ["core", "rtrim", "startup", "mirror"]
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 TYPICAL_MODELS = ["cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ"]
@@ -69,8 +70,7 @@ def run_ngspice(deck, folder, stem):
     folder.mkdir(parents=True, exist_ok=True)
 
     # kit models
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_MODELS
-    init = "".join(f"osdi '{kit / model}'\n" for model in OSDI_MODELS)
+    init = "".join(f"osdi '{KIT / 'osdi' / model}'\n" for model in OSDI_MODELS)
     (folder / ".spiceinit").write_text(init)
 
     path = folder / f"{stem}.sp"
@@ -117,7 +117,6 @@ def room_trim(env, cell, codes=(15, 16, 17)):
 
 def standalone(deck_name, parameters=None):
     # A bench deck run outside signoff: typical kit models, absolute includes.
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     text = (ROOT / "benches" / deck_name).read_text()
     text = re.sub(r"^\.include \.\./", f".include {ROOT}/", text, flags=re.M)
     text = re.sub(r"^\.include (\w+\.inc)", rf".include {ROOT}/benches/\1", text, flags=re.M)
@@ -127,7 +126,7 @@ def standalone(deck_name, parameters=None):
         options = tomllib.load(config)["spice"]["options"]
 
     title, rest = text.split("\n", 1)
-    models = [f".lib {kit / model}" for model in TYPICAL_MODELS] + [".temp 27", f".option {options}"]
+    models = [f".lib {KIT / 'models' / model}" for model in TYPICAL_MODELS] + [".temp 27", f".option {options}"]
     text = "\n".join([title] + models + [rest])
 
     for name, value in (parameters or {}).items():

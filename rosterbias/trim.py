@@ -41,7 +41,7 @@ def trim_parameters(alpha=1.40, lsb_fraction=0.015):
 PROVISIONAL = trim_parameters()
 
 # DESIGN VALUES
-# lsb_fraction from the rtrim sweep at tt, alpha from the top at codes 0, 16 and 31.
+# lsb_fraction from the rtrim sweep at tt, alpha from the top at codes 0 to 31.
 DESIGN = trim_parameters(alpha=1.49, lsb_fraction=0.01525)
 
 

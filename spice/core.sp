@@ -7,8 +7,8 @@ XM4 X4 PG VDD VDD sg13_hv_pmos w=48u l=4.8u ng=6
 XM4C PG PC X4 VDD sg13_hv_pmos w=48u l=4.8u ng=6
 
 * PMOS CASCODE BIAS
-* PC hangs 5 uA x 80 kohm below PG, which keeps every PMOS main device 0.25 V
-* into saturation without a bias branch of its own.
+* PC hangs 5 uA x 80 kohm below PG. That leaves every PMOS main device 0.27 V of Vsd
+* against a saturation voltage of 0.17 V, without a bias branch of its own.
 XRP1 PG P1 VSS rppd w=0.5u l=19.2u b=0   ; 8 x 10 kohm
 XRP2 P1 P2 VSS rppd w=0.5u l=19.2u b=0
 XRP3 P2 P3 VSS rppd w=0.5u l=19.2u b=0
