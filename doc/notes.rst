@@ -46,7 +46,7 @@ The ``.noise`` analysis computes its own operating point, and with only PG, PC a
 KICK set it failed to converge (gmin and source stepping both failed). The noise
 bench now sets every internal node of the core, the mirror and the start-up latch
 to its running value, and prints 1000 pA/rtHz if IOUT0 is below the floor, so a
-dead operating point cannot pass.
+dead first operating point cannot pass.
 
 The floor reads IOUT0 from the first operating point, while ``.noise`` solves its
 own from the same starting values, so the two could in principle differ. The three
