@@ -1,7 +1,9 @@
 CONFIG := signoff/rosterbias.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := core rtrim startup
 PYTHON ?= python3
 
-.PHONY: all tables plots test pytest signoff clean
+.PHONY: all tables plots gds rules test pytest signoff crossings trim-mismatch clean
 
 # MAIN JOB
 all:
@@ -14,14 +16,33 @@ tables:
 plots:
 	$(PYTHON) tools/plot_startup.py --out doc/startup_tt.png
 
+# LAYOUT
+gds:
+	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+
+rules: gds
+	$(PYTHON) tools/rules.py $(BLOCKS:%=build/gds/%.gds)
+
 # WHAT CI RUNS
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration runs, and any FAIL or ERROR fails the target at the end.
+signoff: gds
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# OUTSIDE CI
+crossings:
+	signoff sim crossings/crossings.toml ramp
+	signoff sim crossings/crossings.toml compliance
+	signoff sim crossings/crossings.toml release
+	signoff sim crossings/crossings.toml trim
+	signoff sim crossings/crossings.toml margin
+
+trim-mismatch:
+	signoff sim crossings/mismatch.toml trim --samples 30
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
 .include ../spice/startup.sp
 .include ../spice/mirror.sp
 .include ../spice/rosterbias.sp
+.include ../spice/routes.sp
 
 .param vdd=2.7
 .param code=16
@@ -16,8 +17,10 @@ CSUP vdd 0 1n                   ; supply decoupling
 .include trim_pins.inc
 
 * LOAD VOLTAGE
-* Nine levels from 0.3 V to VDD - 0.8 V, 10 us each after a 40 us start.
+* Nine levels from 0.3 V to VDD - 0.8 V. Level 0 holds to 50 us and level k from
+* 40.1 + 10k us to 50 + 10k us; each is read over the last 4 us of its own span.
 .param span={vdd-1.1}
+.csparam span={vdd-1.1}
 VLOAD load 0 pwl(0 0.3 40u 0.3
 + 50u {0.3+span*0/8} 50.1u {0.3+span*1/8}
 + 60u {0.3+span*1/8} 60.1u {0.3+span*2/8}
@@ -67,20 +70,29 @@ XR32B r32 r32 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
 
 .control
 set num_threads=1
-save i(vsw0) i(vsw1) i(vsw2) i(vsw3)
+save i(vsw0) i(vsw1) i(vsw2) i(vsw3) v(load)
 tran 50n 130u 0 200n
 
 * LEVEL READINGS
 let worst = 0
 let lowest = 1
+let misplaced = 0
 foreach output vsw0 vsw1 vsw2 vsw3
   let high = 0
   let low = 1
   let sum = 0
   foreach level 0 1 2 3 4 5 6 7 8
-    let t_from = 36u + $level * 10u
-    let t_to = 40u + $level * 10u
+    let t_from = 46u + $level * 10u
+    let t_to = 50u + $level * 10u
     meas tran reading avg i($output) from=$&t_from to=$&t_to
+
+    * WINDOW CHECK
+    * A window that reads another level than the one meant voids the figure.
+    meas tran level_read avg v(load) from=$&t_from to=$&t_to
+    let level_meant = 0.3 + span * $level / 8
+    if abs(level_read - level_meant) > 1m
+      let misplaced = misplaced + 1
+    end
     let sum = sum + reading
     if reading > high
       let high = reading
@@ -107,7 +119,12 @@ if core_ua < 2.15
   let iout_compliance_pct = 1000
 end
 
+if misplaced > 0
+  let iout_compliance_pct = 1000
+end
+
 echo "iout_compliance_pct = $&iout_compliance_pct"
+echo "misplaced_windows = $&misplaced"
 echo "core_ua = $&core_ua"
 .endc
 .end

@@ -5,7 +5,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rosterbias import bench, measure, trim
 
-CELL = "core"
 TEMPERATURES = [-40, 0, 27, 85, 125]
 
 
@@ -13,7 +12,7 @@ def main():
     env = bench.environment()
 
     # PRODUCTION TRIM AT 27 C
-    readings = bench.room_trim(env, CELL)
+    readings = bench.room_trim(env)
     chosen = trim.pick_code(readings[1], trim.DESIGN)
     print(f"trim_code = {chosen}")
 
@@ -32,7 +31,7 @@ def main():
             f'echo "iout{index} = $&iout{index}"',
         ]
     control.insert(0, "save i(vm0)")
-    deck = bench.top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], CELL, env["SIGNOFF_VDD"],
+    deck = bench.top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"],
                           "\n".join(control), code=chosen)
     log = bench.run_ngspice(deck, env["SIGNOFF_DIR"], "gm_sweep")
     gms = bench.figures(log, [f"gm{index}" for index in range(len(TEMPERATURES))])

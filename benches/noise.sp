@@ -4,6 +4,7 @@
 .include ../spice/startup.sp
 .include ../spice/mirror.sp
 .include ../spice/rosterbias.sp
+.include ../spice/routes.sp
 
 .param vdd=3.3
 .param code=16

@@ -4,6 +4,7 @@
 .include ../spice/startup.sp
 .include ../spice/mirror.sp
 .include ../spice/rosterbias.sp
+.include ../spice/routes.sp
 
 .param vdd=3.3
 .param code=16
@@ -22,7 +23,7 @@ XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vm0) i(vm1) i(vm2) i(vm3) i(vsup) v(xdut.xstart.pwd) v(xdut.xstart.pwu)
+save i(vm0) i(vm1) i(vm2) i(vm3) i(vsup)
 * The step limit carries the release edge, where an unlimited step can stop the run.
 tran 20n 100u 0 200n
 
@@ -32,12 +33,6 @@ meas tran i1 avg i(vm1) from=90u to=100u
 meas tran i2 avg i(vm2) from=90u to=100u
 meas tran i3 avg i(vm3) from=90u to=100u
 meas tran isup avg i(vsup) from=90u to=100u
-
-* RELEASE EDGES
-let pwd_high = v(xdut.xstart.pwd) gt 1.2
-let points = length(pwd_high)
-let steps = pwd_high[1,points-1] - pwd_high[0,points-2]
-let pwd_falls = mean(steps lt 0) * (points - 1)
 
 * FIGURES
 let target = 10u
@@ -65,6 +60,5 @@ end
 echo "iout_error_pct = $&iout_error_pct"
 echo "idd_ua = $&idd_ua"
 echo "core_ua = $&core_ua"
-echo "release_count = $&pwd_falls"
 .endc
 .end

@@ -1,5 +1,7 @@
-* rosterbias start-up: release threshold against an emulated core branch
+* rosterbias start-up: release threshold against a core branch current set by the bench
+.include ../spice/core.sp
 .include ../spice/startup.sp
+.include ../spice/routes.sp
 
 .param vdd=3.3
 
@@ -9,20 +11,14 @@ RSUP sup vdd 1                  ; source impedance
 CSUP vdd 0 1n                   ; supply decoupling
 
 XSTART vdd 0 pg pc kick startup
+XROUTES 0 pg pc kick rtop routes
 
-* EMULATED CORE BRANCH
-* The core's PMOS diode side with its 80 kohm cascode bias, carrying a bench current
-* ITEST that climbs from 0 to 4 uA between 20 us and 420 us. The start sink pulls
-* through the same diode, as in the core.
-XM4 x4 pg vdd vdd sg13_hv_pmos w=48u l=4.8u ng=6
-XM4C pg pc x4 vdd sg13_hv_pmos w=48u l=4.8u ng=6
-XRBP pg pc 0 rppd w=0.5u l=153.6u b=0
-ITEST pc 0 pwl(0 0 20u 0 420u 4u)
-XCPG pg vdd cap_cmim w=40u l=40u
-
-* KICK LOAD
-XK1 kick kick 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XK2 kick kick 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
+* CORE WITH ITS BRANCH CURRENT FORCED
+* The trim resistor is replaced by ITEST, which climbs from 0 to 4 uA between 20 us and
+* 420 us. M2 then carries ITEST, and the PMOS diode carries ITEST plus the start sink,
+* as in the running core, through the core's own strings and cascodes.
+XCORE vdd 0 pg pc kick rtop core
+ITEST rtop 0 pwl(0 0 20u 0 420u 4u)
 
 .control
 set num_threads=1

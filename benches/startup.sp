@@ -3,6 +3,7 @@
 .include ../spice/rtrim.sp
 .include ../spice/startup.sp
 .include ../spice/mirror.sp
+.include ../spice/routes.sp
 
 .param vdd=3.3
 .param code=16
@@ -26,6 +27,7 @@ XSTART vdd 0 pg_start pc kick_start startup
 VKICK kick_start kick 0
 VPG pg_start pg 0
 XMIRROR vdd pg pc o0 o1 o2 o3 mirror
+XROUTES 0 pg pc kick rtop routes
 
 * KNOWN-ANSWER SOURCE
 * Zero in the product runs. The known-answer test sets 5 nA, which the residual must read.
@@ -35,10 +37,11 @@ IKAT 0 kick_start {ikat}
 
 .control
 set num_threads=1
-save i(vcore) i(vkick) i(vpg) v(sup)
+save i(vcore) i(vkick) i(vpg) v(sup) v(vdd) v(xstart.pwd)
 let startup = 0
 let residual = 0
 let ripple = 0
+let releases = 0
 
 * RAMPS
 foreach rise 1u 1m
@@ -89,6 +92,17 @@ foreach rise 1u 1m
     let startup = late
   end
 
+  * RELEASE EDGES
+  * PWD falls once a release, read against half the supply, so that a release at a
+  * low supply on a slow ramp still counts.
+  let pwd_high = v(xstart.pwd) gt v(vdd) / 2
+  let points = length(pwd_high)
+  let steps = pwd_high[1,points-1] - pwd_high[0,points-2]
+  let falls = mean(steps lt 0) * (points - 1)
+  if falls > releases
+    let releases = falls
+  end
+
   * START CURRENT LEFT AFTER RELEASE
   meas tran kick_left avg i(vkick) from=$&t_end to=$&t_stop
   meas tran pg_left avg i(vpg) from=$&t_end to=$&t_stop
@@ -105,5 +119,6 @@ end
 echo "startup_us = $&startup"
 echo "residual_na = $&residual"
 echo "ripple_pct = $&ripple"
+echo "release_count = $&releases"
 .endc
 .end

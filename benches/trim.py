@@ -5,7 +5,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rosterbias import bench, measure, trim
 
-CELL = "rtrim"
 CODES = [15, 16, 17]
 TARGET = 10e-6
 
@@ -14,7 +13,7 @@ def main():
     env = bench.environment()
 
     # READINGS AROUND THE MID CODE
-    readings = bench.room_trim(env, CELL, CODES)
+    readings = bench.room_trim(env, CODES)
     for code, reading in zip(CODES, readings):
         print(f"iout0_code{code}_ua = {reading * 1e6:.6g}")
 
@@ -23,7 +22,7 @@ def main():
     print(f"trim_code = {chosen}")
 
     # ALL OUTPUTS AT THE CHOSEN CODE
-    deck = bench.top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], CELL, 3.3,
+    deck = bench.top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 3.3,
                           "option temp=27\n" + bench.settled_outputs("trimmed"), code=chosen)
     log = bench.run_ngspice(deck, env["SIGNOFF_DIR"], "trim_check")
     outputs = bench.figures(log, [f"trimmed_iout{output}" for output in range(4)])

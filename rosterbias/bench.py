@@ -10,6 +10,7 @@ OUTPUT_FLOOR = 4.3e-6     # half the coldest expected output current
 LEAVES = ["core", "rtrim", "startup", "mirror"]
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 TYPICAL_MODELS = ["cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ"]
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FATAL = ("simulation(s) aborted", "Timestep too small", "no such vector", "Error:", "failed!")
 
@@ -26,15 +27,45 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def top_deck(header, netlist, cell, vdd, control, code=16):
+def defined_subcircuits(netlist):
+    text = Path(netlist).read_text()
+    return {match.group(1).lower() for match in SUBCIRCUIT.finditer(text)}
+
+
+def leaf_text(netlist, leaf):
+    # the leaf as simulated: from signoff's netlist where it is there, else its schematic
+    schematic = ROOT / "spice" / f"{leaf}.sp"
+    for text in (Path(netlist).read_text(), schematic.read_text() if schematic.is_file() else ""):
+        match = re.search(rf"^\s*\.subckt\s+{leaf}\b.*?^\s*\.ends", text, re.I | re.M | re.S)
+        if match:
+            return match.group(0)
+    raise BenchError(f"no subcircuit {leaf} in {netlist} or spice/")
+
+
+def working_transistors(text):
+    """(instance, model) of every sg13_hv MOS in a subcircuit whose drain and source differ."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X"):
+            continue
+        model = fields[5].lower()
+        if model in ("sg13_hv_nmos", "sg13_hv_pmos") and fields[1].lower() != fields[3].lower():
+            found.append((fields[0].lower(), model))
+    return found
+
+
+def top_deck(header, netlist, vdd, control, code=16):
     fixtures = ROOT / "benches"
 
-    # signoff's netlist holds the bench's own cell; the other leaves come from spice/
-    leaves = "".join(f".include {ROOT / 'spice' / leaf}.sp\n" for leaf in LEAVES if leaf != cell)
+    # A leaf in signoff's netlist may be the extracted layout, so only the others come from spice/.
+    present = defined_subcircuits(netlist)
+    leaves = "".join(f".include {ROOT / 'spice' / leaf}.sp\n" for leaf in LEAVES if leaf not in present)
     return f"""* rosterbias command bench
 .include {header}
 .include {netlist}
 {leaves}.include {ROOT / "spice" / "rosterbias.sp"}
+.include {ROOT / "spice" / "routes.sp"}
 
 .param vdd={vdd}
 .param code={code}
@@ -104,13 +135,13 @@ def figures(log, names):
     return [found[name] for name in names]
 
 
-def room_trim(env, cell, codes=(15, 16, 17)):
+def room_trim(env, codes=(15, 16, 17)):
     # Production tests at 27 C and 3.3 V whatever the corner. A reset restores the
     # header's .temp, so the temperature is set again after each one.
     control = ["alterparam vdd=3.3"]
     for code in codes:
         control += [f"alterparam code={code}", "reset", "option temp=27", settled_outputs(f"code{code}")]
-    deck = top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell, 3.3, "\n".join(control))
+    deck = top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 3.3, "\n".join(control))
     log = run_ngspice(deck, env["SIGNOFF_DIR"], "trim_search")
     return figures(log, [f"code{code}_iout0" for code in codes])
 

@@ -15,6 +15,7 @@ class TrimRangeError(ValueError):
 class TrimParameters:
     alpha: float
     lsb_fraction: float
+    excess_fraction: float = 0.0     # R added below the mid code, over R(16)
     mid_code: int = 16
     lowest_code: int = 0
     highest_code: int = 31
@@ -26,13 +27,16 @@ class TrimParameters:
         return 1.0 - (self.highest_code - self.mid_code) * self.lsb_fraction
 
 
-def trim_parameters(alpha=1.40, lsb_fraction=0.015):
+def trim_parameters(alpha=1.40, lsb_fraction=0.015, excess_fraction=0.0):
     if not alpha > 0:
         raise ValueError(f"alpha must be positive, got {alpha!r}")
     if not lsb_fraction > 0:
         raise ValueError(f"lsb_fraction must be positive, got {lsb_fraction!r}")
+    if not 0 <= excess_fraction < lsb_fraction:
+        raise ValueError(f"excess_fraction must lie in [0, lsb_fraction), got {excess_fraction!r}")
 
-    parameters = TrimParameters(alpha=float(alpha), lsb_fraction=float(lsb_fraction))
+    parameters = TrimParameters(alpha=float(alpha), lsb_fraction=float(lsb_fraction),
+                                excess_fraction=float(excess_fraction))
     if not parameters.base_fraction > 0:
         raise ValueError(f"lsb_fraction {lsb_fraction!r} leaves no base resistance at code 31")
     return parameters
@@ -41,8 +45,9 @@ def trim_parameters(alpha=1.40, lsb_fraction=0.015):
 PROVISIONAL = trim_parameters()
 
 # DESIGN VALUES
-# lsb_fraction from the rtrim sweep at tt, alpha from the top at codes 0 to 31.
-DESIGN = trim_parameters(alpha=1.49, lsb_fraction=0.01525)
+# R_lsb is half a unit of R(16) = 37 units, and bit 4 carries a seventh of a unit more.
+# alpha is the fit of the codes bench at tt over codes 0 to 31 (0.43% worst residual).
+DESIGN = trim_parameters(alpha=1.48, lsb_fraction=0.5 / 37, excess_fraction=(1 / 7) / 37)
 
 
 def check_reading(reading):
@@ -69,7 +74,10 @@ def resistance_ratio(code, parameters=PROVISIONAL):
     code = check_code(code, parameters)
 
     # R(code) / R(16)
-    return parameters.base_fraction + (parameters.highest_code - code) * parameters.lsb_fraction
+    ratio = parameters.base_fraction + (parameters.highest_code - code) * parameters.lsb_fraction
+    if code < parameters.mid_code:
+        ratio += parameters.excess_fraction
+    return ratio
 
 
 def predicted_current(reading_at_mid, code, parameters=PROVISIONAL):
@@ -84,8 +92,17 @@ def exact_code(reading_at_mid, parameters=PROVISIONAL):
     # resistance that brings the output to target
     needed_ratio = (reading_at_mid / parameters.target) ** (1.0 / parameters.alpha)
 
-    # code of that resistance
-    return parameters.highest_code - (needed_ratio - parameters.base_fraction) / parameters.lsb_fraction
+    # code of that resistance, on the upper codes' line
+    code = parameters.highest_code - (needed_ratio - parameters.base_fraction) / parameters.lsb_fraction
+    if code >= parameters.mid_code:
+        return code
+
+    # below the mid code the line sits higher by the excess, and the gap between
+    # codes 15 and 16 is bridged linearly
+    lower = code + parameters.excess_fraction / parameters.lsb_fraction
+    if lower <= parameters.mid_code - 1:
+        return lower
+    return parameters.mid_code - (parameters.mid_code - code) / (1 + parameters.excess_fraction / parameters.lsb_fraction)
 
 
 def pick_code(reading_at_mid, parameters=PROVISIONAL):

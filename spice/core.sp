@@ -19,24 +19,24 @@ XRP7 P6 P7 VSS rppd w=0.5u l=19.2u b=0
 XRP8 P7 PC VSS rppd w=0.5u l=19.2u b=0
 
 * NMOS CASCODE BIAS
-* The same trick on the diode side: KICK sits 5 uA x 80 kohm above the main gates,
+* The same trick on the diode side: KICK sits 5 uA x 60 kohm above the main gates,
 * so a current injected at KICK reaches both the cascodes and the main devices.
-XRN1 KICK N1 VSS rppd w=0.5u l=19.2u b=0   ; 8 x 10 kohm
+* The string is shorter than the PMOS one, because M1C loses its threshold fastest
+* when hot: 60 kohm leaves M1 60 mV at -40 C and M1C 72 mV at 125 C (bench margin).
+XRN1 KICK N1 VSS rppd w=0.5u l=19.2u b=0   ; 6 x 10 kohm
 XRN2 N1 N2 VSS rppd w=0.5u l=19.2u b=0
 XRN3 N2 N3 VSS rppd w=0.5u l=19.2u b=0
 XRN4 N3 N4 VSS rppd w=0.5u l=19.2u b=0
 XRN5 N4 N5 VSS rppd w=0.5u l=19.2u b=0
-XRN6 N5 N6 VSS rppd w=0.5u l=19.2u b=0
-XRN7 N6 N7 VSS rppd w=0.5u l=19.2u b=0
-XRN8 N7 GN VSS rppd w=0.5u l=19.2u b=0
+XRN6 N5 GN VSS rppd w=0.5u l=19.2u b=0
 
 * NMOS PAIR, K = 4
-XM1C GN KICK Y1 VSS sg13_hv_nmos w=20u l=4.8u ng=2   ; 96 um2 unit: 0.25 uA/um, gm/ID 10 in tables/gmid_summary.csv
-XM1 Y1 GN VSS VSS sg13_hv_nmos w=20u l=4.8u ng=2     ; 96 um2 for 1.8% mismatch and low flicker
-XM2CA PC KICK Y2 VSS sg13_hv_nmos w=20u l=4.8u ng=2
-XM2CB PC KICK Y2 VSS sg13_hv_nmos w=20u l=4.8u ng=2
-XM2CC PC KICK Y2 VSS sg13_hv_nmos w=20u l=4.8u ng=2
-XM2CD PC KICK Y2 VSS sg13_hv_nmos w=20u l=4.8u ng=2
+XM1C GN KICK Y1 VSS sg13_hv_nmos w=20u l=2.4u ng=2   ; half length: less Vdsat widens the M1/M1C window
+XM1 Y1 GN VSS VSS sg13_hv_nmos w=20u l=4.8u ng=2     ; 96 um2 unit: 0.25 uA/um, gm/ID 10 in tables/gmid_summary.csv, 1.8% mismatch, low flicker
+XM2CA PC KICK Y2 VSS sg13_hv_nmos w=20u l=2.4u ng=2
+XM2CB PC KICK Y2 VSS sg13_hv_nmos w=20u l=2.4u ng=2
+XM2CC PC KICK Y2 VSS sg13_hv_nmos w=20u l=2.4u ng=2
+XM2CD PC KICK Y2 VSS sg13_hv_nmos w=20u l=2.4u ng=2
 XM2A Y2 GN RTOP VSS sg13_hv_nmos w=20u l=4.8u ng=2   ; four M1 units
 XM2B Y2 GN RTOP VSS sg13_hv_nmos w=20u l=4.8u ng=2
 XM2C Y2 GN RTOP VSS sg13_hv_nmos w=20u l=4.8u ng=2
@@ -49,9 +49,4 @@ XM2D Y2 GN RTOP VSS sg13_hv_nmos w=20u l=4.8u ng=2
 XCPG PGF VDD cap_cmim w=40u l=40u     ; 2.4 pF, holds Vsg through supply steps
 XRPG PG PGF VSS rppd w=1u l=3.5u b=0  ; 1 kohm
 
-* WIRE LOAD ESTIMATES
-XWPG PG VSS cparasitic c=60f     ; estimate: PG runs to the mirror and sense
-XWPC PC VSS cparasitic c=60f     ; estimate
-XWK KICK VSS cparasitic c=30f    ; estimate
-XWR RTOP VSS cparasitic c=30f    ; estimate: RTOP runs to rtrim
 .ends core

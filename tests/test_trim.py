@@ -226,15 +226,20 @@ def test_bench_line_to_code():
 
 
 # DESIGN PARAMETERS
-# alpha = 1.49 and lsb_fraction = 0.01525, so R_base / R(16) = 1 - 15 * 0.01525 = 0.77125,
-# ratio = (reading / target) ** (1 / 1.49) and code = 31 - (ratio - 0.77125) / 0.01525.
+# alpha = 1.48, lsb_fraction = 1/74 and excess_fraction = 1/259, so R_base / R(16) = 59/74 = 0.79730
+# and the excess is 0.2857 of a step. ratio = (reading / target) ** (1 / 1.48); on the upper line
+# code = 31 - (ratio - 0.79730) / 0.0135135, which below code 15 moves up by 0.2857.
 DESIGN_CODES = [
-    # ratio 0.83553 gives 31 - 0.06428 / 0.01525 = 26.79
-    (0.765, 26.79, 27),
-    # ratio 1.21850 gives 31 - 0.44725 / 0.01525 = 1.67, near code 2
-    (1.342, 1.69, 2),
-    # ratio 0.80248 gives 31 - 0.03123 / 0.01525 = 28.95, near code 29
-    (0.720, 28.97, 29),
+    # ratio 0.83443 gives 31 - 0.03713 / 0.0135135 = 28.25
+    (0.765, 28.25, 28),
+    # ratio 1.21989 gives -0.27 on the upper line, 0.01 below code 15
+    (1.342, 0.01, 0),
+    # ratio 1.18900 gives 2.01 on the upper line, 2.30 below code 15
+    (1.292, 2.30, 2),
+    # ratio 0.82568 gives 31 - 0.02838 / 0.0135135 = 28.90
+    (0.753, 28.90, 29),
+    # ratio 1.00676 gives 15.50 on the upper line, in the gap: 16 - 0.5 / 1.2857 = 15.61
+    (1.01002, 15.61, 16),
     (1.000, 16.00, 16),
 ]
 
@@ -251,17 +256,23 @@ def test_design_lands_within_half_a_step(fraction, code, picked):
     reading = fraction * TARGET
     landed = predicted_current(reading, picked, DESIGN)
 
-    # one step is at most 2.4% of current at the top of the range
-    assert abs(landed - TARGET) / TARGET < 0.012
+    # one step is at most 2.6% of current at the top of the range
+    assert abs(landed - TARGET) / TARGET < 0.013
 
 
-@pytest.mark.parametrize("fraction, picked", [(1.396, 0), (0.670, 31)])
+def test_design_excess_below_the_mid_code():
+    # codes 15 and 16 are one step and the excess apart: 1/74 + 1/259 = 0.017375
+    assert resistance_ratio(15, DESIGN) - resistance_ratio(16, DESIGN) == pytest.approx(0.017375, abs=1e-6)
+    assert resistance_ratio(16, DESIGN) - resistance_ratio(17, DESIGN) == pytest.approx(1 / 74, abs=1e-12)
+
+
+@pytest.mark.parametrize("fraction, picked", [(1.352, 0), (0.707, 31)])
 def test_design_ends_inside(fraction, picked):
-    # code -0.5 needs 1.3971 of target and code 31.5 needs 0.6691
+    # code -0.5 needs 1.35332 of target and code 31.5 needs 0.70620
     assert pick_code(fraction * TARGET, DESIGN) == picked
 
 
-@pytest.mark.parametrize("fraction", [1.398, 0.668])
+@pytest.mark.parametrize("fraction", [1.355, 0.705])
 def test_design_ends_outside(fraction):
     with pytest.raises(TrimRangeError):
         pick_code(fraction * TARGET, DESIGN)
