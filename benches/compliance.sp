@@ -1,4 +1,4 @@
-* rosterbias: each output swept from 0.3 V to VDD - 0.8 V, the others on their next stages
+* rosterbias: each output in turn swept from 0.3 V to VDD - 0.8 V, the others on their next stages
 .include ../spice/core.sp
 .include ../spice/rtrim.sp
 .include ../spice/startup.sp
@@ -31,60 +31,51 @@ VLOAD load 0 pwl(0 0.3 40u 0.3
 + 110u {0.3+span*6/8} 110.1u {0.3+span*7/8}
 + 120u {0.3+span*7/8} 120.1u {0.3+span*8/8} 130u {0.3+span})
 
-* ONE COPY AN OUTPUT
-XDUT0 vdd 0 s0 r01 r02 r03 t4 t3 t2 t1 t0 rosterbias
-VSW0 s0 load 0
-XR01A r01 r01 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR01B r01 r01 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR02A r02 r02 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR02B r02 r02 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR03A r03 r03 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR03B r03 r03 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-
-XDUT1 vdd 0 r10 s1 r12 r13 t4 t3 t2 t1 t0 rosterbias
-VSW1 s1 load 0
-XR10A r10 r10 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR10B r10 r10 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR12A r12 r12 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR12B r12 r12 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR13A r13 r13 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR13B r13 r13 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-
-XDUT2 vdd 0 r20 r21 s2 r23 t4 t3 t2 t1 t0 rosterbias
-VSW2 s2 load 0
-XR20A r20 r20 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR20B r20 r20 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR21A r21 r21 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR21B r21 r21 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR23A r23 r23 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR23B r23 r23 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-
-XDUT3 vdd 0 r30 r31 r32 s3 t4 t3 t2 t1 t0 rosterbias
-VSW3 s3 load 0
-XR30A r30 r30 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR30B r30 r30 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR31A r31 r31 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR31B r31 r31 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR32A r32 r32 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
-XR32B r32 r32 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
+* OUTPUTS
+* The output named by swept runs to the load source through 1 ohm, and the others stay on
+* their next stages. The control block sweeps each output in turn in a run of its own.
+.param swept=0
+XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
+VM0 o0 n0 0
+VM1 o1 n1 0
+VM2 o2 n2 0
+VM3 o3 n3 0
+RL0 n0 load {swept == 0 ? 1 : 1T}
+RL1 n1 load {swept == 1 ? 1 : 1T}
+RL2 n2 load {swept == 2 ? 1 : 1T}
+RL3 n3 load {swept == 3 ? 1 : 1T}
+RR0 n0 r0 {swept == 0 ? 1T : 1}
+RR1 n1 r1 {swept == 1 ? 1T : 1}
+RR2 n2 r2 {swept == 2 ? 1T : 1}
+RR3 n3 r3 {swept == 3 ? 1T : 1}
+XR0A r0 r0 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
+XR0B r0 r0 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
+XR1A r1 r1 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
+XR1B r1 r1 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
+XR2A r2 r2 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
+XR2B r2 r2 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
+XR3A r3 r3 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
+XR3B r3 r3 0 0 sg13_hv_nmos w=20u l=4.8u ng=2
 
 .control
 set num_threads=1
-save i(vsw0) i(vsw1) i(vsw2) i(vsw3) v(load)
-tran 50n 130u 0 200n
+save i(vm0) i(vm1) i(vm2) i(vm3) v(load)
 
 * LEVEL READINGS
 let worst = 0
 let lowest = 1
 let misplaced = 0
-foreach output vsw0 vsw1 vsw2 vsw3
+foreach output 0 1 2 3
+  alterparam swept = $output
+  reset
+  tran 50n 130u 0 200n
   let high = 0
   let low = 1
   let sum = 0
   foreach level 0 1 2 3 4 5 6 7 8
     let t_from = 46u + $level * 10u
     let t_to = 50u + $level * 10u
-    meas tran reading avg i($output) from=$&t_from to=$&t_to
+    meas tran reading avg i(vm$output) from=$&t_from to=$&t_to
 
     * WINDOW CHECK
     * A window that reads another level than the one meant voids the figure.
@@ -93,6 +84,7 @@ foreach output vsw0 vsw1 vsw2 vsw3
     if abs(level_read - level_meant) > 1m
       let misplaced = misplaced + 1
     end
+
     let sum = sum + reading
     if reading > high
       let high = reading
@@ -102,7 +94,7 @@ foreach output vsw0 vsw1 vsw2 vsw3
     end
   end
   let change = (high - low) / (sum / 9) * 100
-  echo "compliance_$output = $&change"
+  echo "compliance_iout$output = $&change"
   if change > worst
     let worst = change
   end

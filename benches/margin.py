@@ -20,8 +20,8 @@ def main():
     # DEVICES IN USE
     devices = []
     for leaf, path in INSTANCES.items():
-        for name, model in bench.working_transistors(bench.leaf_text(env["SIGNOFF_NETLIST"], leaf)):
-            devices.append((f"{path}.{name}", f"@n.{path}.{name}.n{model}"))
+        for name, model, nets in bench.working_transistors(bench.leaf_text(env["SIGNOFF_NETLIST"], leaf)):
+            devices.append((f"{path}.{name}", f"@n.{path}.{name}.n{model}", nets))
 
     # OPERATING POINTS AT THE END OF EACH RUN
     # A device parameter in control reads the last time point of the run.
@@ -31,7 +31,7 @@ def main():
                     "tran 20n 60u 0 200n",
                     f"meas tran iout{index} avg i(vm0) from=50u to=60u",
                     f'echo "iout{index} = $&iout{index}"']
-        for number, (_, vector) in enumerate(devices):
+        for number, (_, vector, _) in enumerate(devices):
             control += [f"let margin = abs({vector}[vds]) - {vector}[vdss]",
                         f'echo "margin{index}_{number} = $&margin"']
     deck = bench.top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"],
@@ -40,13 +40,13 @@ def main():
 
     # LEAST MARGIN A DEVICE
     least = None
-    for number, (name, _) in enumerate(devices):
+    for number, (name, _, nets) in enumerate(devices):
         margins = bench.figures(log, [f"margin{index}_{number}" for index in range(len(CONDITIONS))])
         worst = min(margins)
         where = CONDITIONS[margins.index(worst)]
         print(f"sat_margin_{name.replace('.', '_')}_mv = {worst * 1e3:.4g}")
         if least is None or worst < least[0]:
-            least = (worst, name, where)
+            least = (worst, f"{name} (drain, gate, source: {nets})", where)
     if least is None:
         raise bench.BenchError("no working transistor found in core or mirror")
     worst, name, (temperature, supply) = least

@@ -4,8 +4,9 @@ Design review
 The plan was read against the specification before any design work, by reviewers
 who had no part in it. They worked concrete cases through it by hand and reported
 only faults that they could show. A second reading later added three cases (S1 to
-S3). Every finding below changed the plan or the circuit, and each names the test,
-bench or row of ``signoff/rosterbias.toml`` that covers it.
+S3). A second round (R11 to R17) ran the first circuit's netlists and read the
+layout and model plan. Every finding below changed the plan or the circuit, and
+each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +122,66 @@ bench or row of ``signoff/rosterbias.toml`` that covers it.
        current any trimmed part can carry, at every process corner, and the dc
        bench at codes 0 and 31.
      - own rows ``compliance_trimmed_hot`` and ``line_code_ends``
+   * - R11
+     - The compliance windows each read the level before the one meant, so the
+       top of the range (VDD - 0.8 V) was never judged.
+     - serious
+     - Each window is read over the last 4 us of its own level, and the deck reads
+       v(load) in every window and prints 1000 unless it is the level meant within
+       1 mV (``misplaced_windows``).
+     - rows ``compliance`` and ``compliance_trimmed_hot``
+   * - R12
+     - The trim steps ran from 1.8% to 3.1% and the span from -27% to +48%.
+     - moderate
+     - R_lsb is half a 449 ohm unit of R(16) = 37 units, 1.35%. At tt the window
+       between a -25% span and a 2.6% top step was empty by 0.05%, so bit 4 carries
+       a seventh of a unit more than 16 LSB, which lowers codes 0 to 15 only. The
+       trim module models that excess. The codes bench sweeps all 32 codes in one
+       run; ``benches/rtrim_sweep.sp`` is folded into it.
+     - own rows ``trim_step_min``, ``trim_step_max``, ``trim_span_down``,
+       ``trim_span_up`` (tt) and ``trim_monotonic`` (every corner); fault
+       ``rtrim_bits_swapped``
+   * - R13
+     - XM1C sat at -24 mV of saturation margin at ff with rppd wcs, 125 C, and M3,
+       M4 and the outputs at +70 mV at ss with rppd bcs, -40 C.
+     - serious
+     - The NMOS string is 60 kohm and the PMOS string stays at 80 kohm, and the NMOS
+       cascodes are half as long (20/2.4), whose lower saturation voltage widens the
+       window between M1 and M1C.
+     - bench ``margin`` and own row ``saturation_margin`` at the three corners,
+       the ``margin`` bench of ``make crossings`` for ss with rppd wcs and ff with
+       rppd bcs
+   * - R14
+     - Command benches included every leaf but their own from spice/, so a drawn
+       leaf would run as schematic or be defined twice.
+     - serious
+     - ``rosterbias/bench.py`` includes only the leaves that signoff's netlist
+       lacks, and the command benches of the models configuration list all four.
+     - ``tests/test_decks.py``; rows ``iout_trimmed``, ``gm_drift`` and
+       ``saturation_margin`` on the extracted leaves
+   * - R15
+     - The model's known terms (contacts, one alpha, a fixed Ron0) use up its 2%.
+     - serious
+     - Not built yet: the model comes next.
+     - ``model_agreement``, in ``signoff/pending``
+   * - R16
+     - The model's fit and its comparison share temperatures.
+     - moderate
+     - Not built yet: the model comes next.
+     - ``model_agreement``, in ``signoff/pending``
+   * - R17
+     - Benches that wire the blocks themselves would lose the route estimates, and
+       the release bench kept its own copy of the PMOS string.
+     - moderate
+     - ``spice/routes.sp`` holds the route estimates for the top and for the
+       startup and release benches. The release bench runs the real core with its
+       branch current forced at RTOP, so the strings come from ``spice/core.sp``.
+     - rows ``startup_time``, ``startup_residual`` and ``release_threshold`` on
+       the extracted core and start-up
+   * - S4
+     - The ramp bench counted PWD falls against a fixed 1.2 V, so a release below
+       1.2 V of supply counted none (a 100 ms ramp at tt released at 0.94 V).
+     - moderate
+     - The startup bench counts PWD falls against half the supply on both ramps.
+       A core that starts from its own leakage may release none.
+     - own row ``release_count`` (at most one release a ramp)

@@ -76,3 +76,120 @@ Below about 0.7 V of supply both inverters of the release pair sit near mid-supp
 and PWU crossed 0.5 V for 0.2 us at ss_cold. The release bench first read this as a
 trip at zero current. It now reads PWU from 2 us on. The glitch does nothing in the
 macro, because no start current can flow at that supply.
+
+Trim step and span could not both be met
+----------------------------------------
+
+The review asked for steps between 1.5% and 2.6% at tt and a span reaching -25%
+and +30%. With a linear R(code) the largest step is the last one (code 30 to 31)
+and the span below the mid code is set by R(0), so both ends pull the same
+R_lsb/R(16) the opposite way, and the exponent also grows from 1.47 at code 0 to
+1.52 at code 31. The codes bench at tt gave:
+
+- base 29.5 units (R_lsb 1.349% of R(16)): span down 24.85%, top step 2.58%
+- base 29.25 units (1.360%): span down 25.00%, top step 2.61%
+- base 29.33 units (1.357%): span down 24.95%, top step 2.60%
+
+Bit 4 now carries a seventh of a unit (seven strips in parallel) above its 16 LSB.
+That lifts R only for codes 0 to 15, so the span down reaches 25.1% while the top
+step stays at 2.58%, and the step from code 15 to 16 grows to about 2.5%. The trim
+module carries the excess as ``excess_fraction``.
+
+Code sweep read before the core settled
+---------------------------------------
+
+The first codes bench held each code for 10 us and read the last 3 us. The core
+settles after a code change with a time constant of about 1.5 us, and a reading
+over 3 to 6 us after the change differed from one over 7 to 10 us by 0.13%, which
+moved the step figures by up to 0.02%. Each code is now held for 15 us and read over
+its last 5 us.
+
+Self-biased cascode window
+--------------------------
+
+The margin bench reproduced the review's case: with 80 kohm in both strings XM1C
+read -24 mV at ff_hot (125 C, 3.6 V, code 24) and M1 +85 mV at ss_cold (-40 C,
+2.7 V, code 8). M1 and M1C share Vgs(M1), and the string drop grows with
+temperature while the threshold falls, so shortening the NMOS string moves margin
+from M1 to M1C at about 5 mV per kohm hot and 3 mV per kohm cold:
+
+- 70 kohm, cascodes 20/4.8: M1C +29 mV at ff_hot, M1 +55 mV at ss_cold, so the
+  best split of that window was about 46 mV for both
+- 70 kohm, cascodes 20/2.4: M1C +18 mV, M1 +89 mV; the window grew by about 20 mV
+- 60 kohm, cascodes 20/2.4: M1C +72 mV, M1 +60 mV, and every core and mirror
+  device keeps at least 60 mV at all five process and rppd pairs
+
+The PMOS string stays at 80 kohm, where M4 keeps 72 mV at ss_cold and M4C 104 mV
+at ff_hot. No device needed the triode exception.
+
+Release bench on the real core
+------------------------------
+
+The release bench used to emulate the core's PMOS side with its own copy of the
+string, which would have drifted from the core. It now instantiates the core and
+forces its branch current with a bench source at RTOP in place of rtrim, so the
+PMOS diode carries that current plus the start sink through the core's own
+strings and cascodes, and the drawn core and start-up are simulated extracted.
+
+Faults planted in a schematic miss a drawn leaf
+-----------------------------------------------
+
+Once the start-up was drawn, the planted cut of both start paths in
+``spice/startup.sp`` changed nothing that was simulated, and the startup bench
+could not read PWD on the patched netlist. The cut now leaves out the Via2 of the
+two start outputs in ``layout/startup.py``, PWD and PWU are labelled in the
+start-up's top cell, and LVS in ``signoff/startup.toml`` catches the same patch.
+The rtrim fault swaps the trim pins of bits 1 and 2 in the schematic and in the
+layout alike, so LVS still matches and only the codes bench can see it.
+
+Layout traps in the kit's PCells
+--------------------------------
+
+- ``kit.pcell`` first turned every parameter into a string, and via_stack then
+  failed inside the PCell on ``vn_columns`` while KLayout carried on with a broken
+  cell. Parameters now pass through as given.
+- In a multi-finger nmosHV or pmosHV, ``w`` is the total width, and the PCell draws
+  separate gate fingers without a gate contact. The scripts draw their own poly bar
+  and contacts.
+- An ntap1's ``w`` is its x size, so a 1 um wide horizontal rail (NBL.a) is the
+  PCell turned by 90 degrees. Its 0.24 um of NWell is too little inside thick gate
+  oxide (NW.e1 asks 0.62 um), and its nBuLay needs 1.5 um to the next piece (NBL.b).
+- Thick gate oxide drawn by each small PCell breaks TGO.e at a 2.2 um inverter
+  pitch, so one rectangle covers the buffer row.
+- Via arrays larger than 3 by 3 need 0.29 um between cuts (V1.b1, V2.b1).
+- Magic gives the whole VDD and VSS diffusion to one shorted dummy in the extracted
+  core. The dummy is tied to one rail on every terminal, so it draws no current.
+
+Extracted core on the 1 ms ramp
+-------------------------------
+
+An intermediate core layout (seven NMOS string units) stopped the 1 ms ramp at tt
+and -40 C with "timestep too small" at the node vdd near the release edge, while
+the same netlist with every extracted capacitor scaled by 0.99 or 1.01 passed. The
+final layout passes every run, but the release edge stays numerically delicate.
+
+Switch wiring in rtrim is not extracted
+---------------------------------------
+
+The extraction is capacitance only, so the wires of the trim switches are not
+simulated. Estimated from the layout, the bit-0 path adds about 2.2 ohm to its
+1.7 ohm switch and the bit-1 path about 2.3 ohm to 3.4 ohm. These are not binary
+weighted, so Ron no longer cancels exactly, and each step moves by about 1 to 2%
+of an LSB.
+
+Parallel runs of one configuration
+----------------------------------
+
+Two ``signoff sim`` runs of the same configuration and bench share one run folder,
+and started together they emptied each other's results. Runs while designing are
+made one at a time, or once without ``--corner`` for all corners.
+
+Compliance bench stalled on the extracted leaves
+------------------------------------------------
+
+The compliance bench first held four whole macros, one for each swept output. With
+the extracted leaves (165 switch fingers and 534 wiring capacitors in rtrim alone)
+the run at ss_cold and -40 C had not passed 0.5 us of its 130 us after 2 minutes,
+while one macro ran the whole 130 us in 20 s. The bench now holds one macro and
+sweeps each output in a run of its own, switching the load by resistor values (1 ohm
+or 1 Tohm) set from a parameter.

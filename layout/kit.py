@@ -41,12 +41,13 @@ _made = {}
 
 
 def pcell(name, **parameters):
-    """One of the kit's PCells from SG13_dev, as a gdstk cell; parameters as strings ('2u')."""
+    """One of the kit's PCells from SG13_dev, as a gdstk cell; sizes as strings ('2u')."""
     key = (name, tuple(sorted(parameters.items())))
     if key in _made:
         return _made[key]
 
-    device = _layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in parameters.items()})
+    # Counts stay integers, because via_stack compares vn_columns and vn_rows with numbers.
+    device = _layout.create_cell(name, "SG13_dev", dict(parameters))
     if device is None:
         raise RuntimeError(f"the kit has no PCell {name}")
 

@@ -175,4 +175,10 @@ for net in ("PG", "PC", "KICK"):
     xs = [x for name, x, _ in drops if name == net]
     kit.label(top, net, kit.METAL3_TEXT, (min(xs), track_y[net]))
 
+# PROBES
+# Labelled so that the benches can read the release signals on a patched layout too.
+for net in ("PWD", "PWU"):
+    xs = [x for name, x, _ in drops if name == net]
+    kit.label(top, net, kit.METAL3_TEXT, (min(xs), track_y[net]))
+
 kit.write(top, "startup")

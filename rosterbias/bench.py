@@ -43,7 +43,7 @@ def leaf_text(netlist, leaf):
 
 
 def working_transistors(text):
-    """(instance, model) of every sg13_hv MOS in a subcircuit whose drain and source differ."""
+    """(instance, model, 'drain gate source') of every sg13_hv MOS whose drain and source differ."""
     found = []
     for line in text.splitlines():
         fields = line.split()
@@ -51,7 +51,7 @@ def working_transistors(text):
             continue
         model = fields[5].lower()
         if model in ("sg13_hv_nmos", "sg13_hv_pmos") and fields[1].lower() != fields[3].lower():
-            found.append((fields[0].lower(), model))
+            found.append((fields[0].lower(), model, " ".join(fields[1:4]).lower()))
     return found
 
 

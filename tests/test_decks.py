@@ -57,8 +57,8 @@ def test_leaf_text_prefers_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt core VDD VSS PG PC KICK RTOP\nX0 a b c VSS sg13_hv_nmos w=1u l=1u\n.ends\n")
 
-    assert bench.working_transistors(bench.leaf_text(netlist, "core")) == [("x0", "sg13_hv_nmos")]
-    assert ("xm0a", "sg13_hv_pmos") in bench.working_transistors(bench.leaf_text(netlist, "mirror"))
+    assert bench.working_transistors(bench.leaf_text(netlist, "core")) == [("x0", "sg13_hv_nmos", "a b c")]
+    assert ("xm0a", "sg13_hv_pmos", "x0 pg vdd") in bench.working_transistors(bench.leaf_text(netlist, "mirror"))
 
 
 def test_working_transistors_leave_out_dummies():
@@ -68,7 +68,7 @@ X2 VDD VDD VDD VDD sg13_hv_pmos w=1u l=1u
 X3 a b VSS rppd w=1u l=1u
 .ends
 """
-    assert bench.working_transistors(text) == [("x1", "sg13_hv_nmos")]
+    assert bench.working_transistors(text) == [("x1", "sg13_hv_nmos", "d g s")]
 
 
 def test_missing_leaf_fails(tmp_path):
