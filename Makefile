@@ -41,8 +41,16 @@ crossings:
 	signoff sim crossings/crossings.toml trim
 	signoff sim crossings/crossings.toml margin
 
+# signoff runs the samples at one corner a call, in one run folder, so each corner is run
+# and its three worst seeds printed before the next call reuses the folder.
+MISMATCH_RUNS = build/signoff/mismatch.sim.trim/spec/trim
 trim-mismatch:
-	signoff sim crossings/mismatch.toml trim --samples 30
+	for corner in ss_cold ff_hot; do \
+	  signoff sim crossings/mismatch.toml trim --samples 30 --corner $$corner || exit 1; \
+	  for run in $(MISMATCH_RUNS)/$${corner}_sample_*; do \
+	    echo "$$run $$(grep -o 'seed=[0-9]*' $$run/header.spice) $$(grep '^iout_error_pct' $$run/command.log)"; \
+	  done | sort -g -k5 | tail -3; \
+	done
 
 clean:
 	rm -rf build

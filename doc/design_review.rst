@@ -25,7 +25,7 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
      - serious
      - R_lsb is 1.525% of R(16), taken from the simulated exponent. Codes 15, 16
        and 17 give steps of 2.3%, and the trim module uses alpha = 1.49 from the top
-       at codes 0 to 31.
+       at codes 0 to 31. R12 later resized R_lsb to 1.35% and refitted alpha to 1.48.
      - trim bench (``iout0_code15_ua`` to ``iout0_code17_ua``), rows
        ``iout_trimmed``; ``model_agreement`` when the model lands
    * - R2

@@ -193,3 +193,21 @@ the run at ss_cold and -40 C had not passed 0.5 us of its 130 us after 2 minutes
 while one macro ran the whole 130 us in 20 s. The bench now holds one macro and
 sweeps each output in a run of its own, switching the load by resistor values (1 ohm
 or 1 Tohm) set from a parameter.
+
+Untrimmed current at ff with rppd bcs, 125 C
+--------------------------------------------
+
+The crossing runs (doc/crossings.rst) put the untrimmed mid-code output at 14.09 uA
+at ff with rppd bcs and 125 C, 40.9% high against the 40% of row ``function``. Cause:
+fast MOS and low rppd both raise the constant-gm current, and the current rises with
+temperature because gm is held while the mobility falls. The trim brings that part
+within 0.65% at code 10. A 2% lower nominal current would close the case but moves the
+typical mid code and rtrim's drawn string; the case stands in ``signoff/pending``.
+
+Mismatch samples run at one corner a call
+-----------------------------------------
+
+``signoff sim crossings/mismatch.toml trim --samples 30`` without ``--corner`` ran
+the 30 seeds at ss_cold only, and a second call at ff_hot reused the run folder, so
+the first corner's per-seed logs were gone. ``make trim-mismatch`` now calls each
+corner in turn and prints its three worst seeds before the next call.

@@ -6,9 +6,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from kit import CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, THICKGATEOX, VIA1, VIA2  # noqa: E402
-
-TOPMETAL1 = (126, 0)
+from kit import CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, THICKGATEOX, TOPMETAL1, VIA1, VIA2  # noqa: E402
 
 RAIL_Y = 9.0                # bottom of the tie rows, above the 8 um devices
 TRACK_TOP = -1.6

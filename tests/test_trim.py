@@ -65,6 +65,13 @@ def test_bad_parameters_raise(alpha, lsb_fraction):
         trim_parameters(alpha=alpha, lsb_fraction=lsb_fraction)
 
 
+@pytest.mark.parametrize("excess_fraction", [-0.001, 0.015, 0.02, math.nan])
+def test_bad_excess_raises(excess_fraction):
+    # the excess must be at least zero and below one step
+    with pytest.raises(ValueError):
+        trim_parameters(alpha=1.4, lsb_fraction=0.015, excess_fraction=excess_fraction)
+
+
 @pytest.mark.parametrize(
     "code, ratio",
     [

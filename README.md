@@ -21,45 +21,68 @@ VDD ──┬──────────────┬───────�
 VSS ──┴──────────────┴─────────────────────┴──────────────────────┘
 ```
 
-The core's cascodes are self-biased: 80 kohm of rppd carries each branch current between
-the cascode gate line and the main gate line. KICK is the NMOS cascode gate line, so the
-start current injected there opens the NMOS cascodes and the main devices at once, and M2
-then pulls PG down with the core's own current. The start-up also sinks a small current
-from PG, below its release threshold. A half-size PMOS copy of the core current trips a
-latch, whose inverter pair makes PWD and PWU. PWD falls, PWU rises, and every start path
-and the divider switch off, leaving no static current in the start-up.
+The core's cascodes are self-biased: a string of rppd units carries each branch current
+between the cascode gate line and the main gate line, 80 kohm on the PMOS side and 60 kohm
+on the NMOS side, where the cascodes are half as long as the main devices. KICK is the
+NMOS cascode gate line, so the start current injected there opens the NMOS cascodes and the
+main devices at once, and M2 then pulls PG down with the core's own current. The start-up
+also sinks a small current from PG, below its release threshold. A half-size PMOS copy of
+the core current trips a latch, whose inverter pair makes PWD and PWU. PWD falls, PWU
+rises, and every start path and the divider switch off, leaving no static current in the
+start-up.
 
 ## Results
 
-All figures are on the schematic (transistors, kit rppd and cap_cmim, estimated wire loads),
-from the `signoff run signoff/rosterbias.toml` that `.ci/run` makes on this tree (its table is
-build/signoff/rosterbias/spec/table.md). The worst value over the corners tt
-(3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C) is given.
+The core, rtrim and the start-up are drawn (see Layout below). Every figure of the table
+comes from the `signoff run signoff/rosterbias.toml` that `.ci/run` makes on this tree (its
+table is build/signoff/rosterbias/spec/table.md), in which those three leaves are the
+netlists that Magic extracted from their layouts, with wiring capacitance, while the mirror
+and the routes between the blocks stay schematic with estimated wire loads. The worst value
+over the corners tt (3.3 V, 27 C), ss_cold (ss, rppd bcs, 2.7 V, -40 C) and ff_hot (ff, rppd
+wcs, 3.6 V, 125 C) is given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output error after a 1 us ramp, mid code, tt (function_tt) | 5% | 0.81% | tt |
-| Output error after a 1 us ramp, mid code, untrimmed (function) | 40% | 6.4% | ff_hot |
-| Output error at the code the production trim picks (iout_trimmed) | 3% | 1.09% | ss_cold, trimmed at 27 C, 3.3 V |
-| The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.65% | tt, seed 21 |
-| Output change over 2.7 to 3.6 V (line) | 2% | 0.086% | ff_hot |
-| Output change for 0.3 V to VDD - 0.8 V at 2.7 V (compliance) | 1% | 0.0033% | ff_hot |
+| Output error after a 1 us ramp, mid code, tt (function_tt) | 5% | 0.92% | tt |
+| Output error after a 1 us ramp, mid code, untrimmed (function) | 40% | 6.6% | ff_hot |
+| Output error at the code the production trim picks (iout_trimmed) | 3% | 0.92% | tt, trimmed at 27 C, 3.3 V |
+| The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.36% | tt, seed 13 |
+| Output change over 2.7 to 3.6 V (line) | 2% | 0.10% | ff_hot |
+| Output change for 0.3 V to VDD - 0.8 V at 2.7 V (compliance) | 1% | 0.0039% | ff_hot |
 | Supply current less the four outputs (supply_current) | 35 uA | 9.9 uA | tt |
 | Replica gm drift over -40 to 125 C at the trimmed code (gm_drift) | 10% | 4.0% | ff_hot |
-| Core at 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (startup_time) | 20 us | 7.0 us | ss_cold, 125 C |
+| Core at 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (startup_time) | 20 us | 6.9 us | ss_cold, 125 C |
 | Start current left after release, KICK and PG paths (startup_residual) | 10 nA | 0.22 nA | ff_hot, 125 C |
-| Core ripple over the last 50 us of the 1 ms ramp run (release_stability) | 1% | under 1e-7 % | ss_cold, 125 C |
-| Output noise at 1 kHz, from .noise (noise_stretch, stretch) | 20 pA/rtHz | 15.7 pA/rtHz | ss_cold |
+| Core ripple over the last 50 us of the 1 ms ramp run (release_stability) | 1% | 4e-6 % | ss_cold, 125 C |
+| Output noise at 1 kHz, from .noise (noise_stretch, stretch) | 20 pA/rtHz | 15.6 pA/rtHz | ss_cold |
 | gm drift, stretch goal (gm_drift_stretch) | 5% | 4.0% | ff_hot |
 | Python model against transistors (model_agreement) | 2% | not built | |
 
-Our own rows hold three cases found by reading the plan (see doc/design_review.rst): the
-core current that releases the start-up lies between 0.38 and 1.29 uA (limits 0.1 and
-1.85 uA, release_threshold), compliance at code 31, 125 C and 2.7 V is 0.0020%
-(compliance_trimmed_hot), and line at codes 0 and 31 is 0.15% (line_code_ends).
+Each drawn leaf also has a configuration of its own, in which that leaf alone is extracted
+and the other blocks are schematic: core.toml gives startup_time 6.9 us (ss_cold, 125 C),
+rtrim.toml iout_trimmed 0.92% (tt) and startup.toml startup_residual 0.22 nA (ff_hot,
+125 C), each with zero DRC errors and an LVS match.
 
-The start-up and residual rows must finally hold on the extracted layout, which is not drawn
-yet. Every open item stands in `signoff/pending`, and today's verdict is SIGNOFF OPEN.
+Our own rows hold the cases found by reading the plan and the first circuit (see
+doc/design_review.rst), on the same extracted leaves:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Core branch current that releases the start-up (release_threshold) | 0.1 to 1.85 uA | 0.38 to 1.30 uA | ss_cold, -40 C |
+| Compliance at code 31, 125 C, 2.7 V (compliance_trimmed_hot) | 1% | 0.0033% | ss_cold |
+| Line at codes 0 and 31 (line_code_ends) | 2% | 0.15% | ff_hot, code 31 |
+| Least step between neighbouring codes, tt (trim_step_min) | at least 1.5% | 1.61% | tt |
+| Greatest step between neighbouring codes, tt (trim_step_max) | 2.6% | 2.58% | tt |
+| Least step at every corner (trim_monotonic) | at least 1% | 1.56% | ff_hot |
+| IOUT0 at code 0 below code 16, tt (trim_span_down) | at least 25% | 25.1% | tt |
+| IOUT0 at code 31 above code 16, tt (trim_span_up) | at least 30% | 40.4% | tt |
+| Least Vds less vdss of any core or mirror device at the trimmed code, -40 and 125 C, 2.7 and 3.6 V (saturation_margin) | at least 50 mV | 60 mV, M1 | ss_cold, -40 C, 2.7 V |
+| PWD falls a supply ramp (release_count) | at most 1 | 1 | every corner |
+
+The runs outside CI, at the crossings of the ranges and with mismatch at ss_cold and
+ff_hot, are recorded in doc/crossings.rst. Every open item stands in `signoff/pending`, and
+today's verdict of the models configuration is SIGNOFF OPEN, because the Python model is
+not built yet.
 
 ![Start-up at tt](doc/startup_tt.png)
 
@@ -74,27 +97,52 @@ yet. Every open item stands in `signoff/pending`, and today's verdict is SIGNOFF
 
 IOUT0 is the output that production test measures. The trim procedure is
 `rosterbias/trim.py`: it reads IOUT0 at code 16 and inverts the current against code in
-the resistance domain, with R(code) = R_base + (31 - code) R_lsb, R_lsb = 1.525% of
-R(16) and a current exponent of -1.49.
+the resistance domain, with R(code) = R_base + (31 - code) R_lsb, R_lsb = 0.5/37 (1.35%)
+of R(16), an excess of R_lsb/7 below code 16 (bit 4 is drawn as eight units in series with
+a seventh of a unit more), and a current exponent of -1.48, the fit of the codes bench at
+tt.
+
+## Layout
+
+Each drawn block is one short script in layout/ that places the kit's PCells, made through
+the klayout module, and wires them with gdstk. `make gds` writes build/gds/BLOCK.gds.
+
+| Block | Size | Matching | Wiring capacitance |
+|---|---|---|---|
+| core | 167.5 x 56.6 um | M2 M2 M1 M2 M2 with end dummies, cascodes likewise; M3 M4 M4 M3 halves with end dummies, cascodes likewise; both strings as unit strips with end dummies | 403 fF |
+| rtrim | 175.1 x 54.8 um | 55 equal 2 x 3.2 um strips in one row with end dummies, base and bit 4 spread over the row, smaller bits at its middle; switches in a row beside it | 563 fF |
+| startup | 100.7 x 22.1 um | the l = 10 um divider copies stacked on one gate poly, in one orientation | 113 fF |
+
+![core](doc/layout_core.png)
+![rtrim](doc/layout_rtrim.png)
+![startup](doc/layout_startup.png)
+
+`tools/rules.py` measures LU.b and the wide-metal spacing rules on each drawn block
+(`make rules`, run in CI). On the current layouts the farthest N+ lies 9 um (startup) to
+16 um (rtrim) from a substrate tie, against 20 um, and no wide-metal space is short.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| spice/ | one subcircuit a file: core, rtrim, startup, mirror, and the top rosterbias |
-| benches/ | ngspice decks (ramp, dc, compliance, startup, release, noise) and command benches (trim, gm) |
+| spice/ | one subcircuit a file: core, rtrim, startup, mirror, the routes between blocks, and the top rosterbias |
+| benches/ | ngspice decks (ramp, dc, compliance, codes, startup, release, noise) and command benches (trim, gm, margin) |
+| layout/ | one drawing script a drawn block, and the kit's PCells through the klayout module (kit.py) |
 | rosterbias/ | the trim procedure, the bench runner and the measurement helpers |
-| tools/ | gm/ID table generator and the start-up plot |
+| tools/ | gm/ID table generator, the rule script, the start-up and layout plots |
 | tables/ | gm/ID tables of sg13_hv devices, generated by tools/gmid.py |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| signoff/ | the signoff configurations, the locked limits and the pending list |
+| crossings/ | configurations for the runs outside CI (crossings, trim with mismatch at the corners) |
 | tests/ | pytest tests and the planted faults |
-| doc/ | design review, design notes, plots |
+| doc/ | design review, design notes, crossing runs, plots |
 
 ## Commands
 
 `make` runs the main job, the ramp and dc benches at tt, and prints their figures.
-`make test` runs what CI runs: pytest, then `signoff run signoff/rosterbias.toml`.
-`make tables` regenerates the gm/ID tables and `make plots` the start-up plot.
+`make test` runs what CI runs: pytest, `make gds`, the rule script, and `signoff run` on
+every configuration in signoff/. `make crossings` and `make trim-mismatch` run the records
+outside CI. `make tables` regenerates the gm/ID tables and `make plots` the start-up plot;
+`python3 tools/plot_layout.py core rtrim startup` redraws the layout pictures from build/gds.
 
 ## Tools
 
@@ -102,6 +150,8 @@ R(16) and a current exponent of -1.49.
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only
   SIGNOFF PASS is signed off. Today's verdict is SIGNOFF OPEN: every failing item is on the
   pending list.
-- Python 3.11 with the packages of requirements.txt (numpy, pytest, matplotlib).
+- Python 3.11 with the packages of requirements.txt (numpy, pytest, matplotlib, gdstk) and
+  the klayout module, which signoff's KLayout DRC and the layout scripts use.
+- Magic and Netgen, which signoff runs for extraction and LVS.
 
 Every package that the specification names is served here.
