@@ -22,15 +22,18 @@ ITEST rtop 0 pwl(0 0 20u 0 420u 4u)
 
 .control
 set num_threads=1
-save v(xstart.pwu)
+save v(xstart.pwu) v(vdd)
 tran 100n 440u 0 200n
 
 * TRIP
 * ITEST at the instant PWU rises is the core current that releases the start-up.
 * A trip before ITEST starts would mean the sink alone releases it, and reads 0.
-* PWU is read from 2 us, because both inverters sit near mid-supply while the
-* supply is below their thresholds.
-meas tran t_trip when v(xstart.pwu)=0.5 rise=1 from=2u
+* PWU is read against half the supply, as the release count is, and from 2 us,
+* because both inverters sit near mid-supply while the supply is below their
+* thresholds.
+meas tran v_end find v(vdd) at=440u
+let half_supply = v_end / 2
+meas tran t_trip when v(xstart.pwu)=$&half_supply rise=1 from=2u
 let release_trip_ua = (t_trip - 20u) / 400u * 4
 if release_trip_ua < 0
   let release_trip_ua = 0

@@ -24,7 +24,7 @@ XRbit3_3 bit3_2 bit3_3 VSS rppd w=2u l=3.2u b=0
 XRbit3_4 bit3_3 tap3 VSS rppd w=2u l=3.2u b=0
 
 * bit 4: 8 units and a seventh
-* The seventh of a unit lifts codes 0 to 15 by 0.3% of R, so that code 0 reaches -25% of
+* The seventh of a unit lifts codes 0 to 15 by 0.39% of R(16), so that code 0 reaches -25% of
 * the mid-code current while the step at code 31 stays under 2.6%; the step from code 15
 * to 16 grows to 2.5%.
 XRbit4_1 tap5 bit4_1 VSS rppd w=2u l=3.2u b=0 ; 8 units in series: bit 4

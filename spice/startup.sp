@@ -17,8 +17,8 @@ XMSK KICK PWU WOUT VDD sg13_hv_pmos w=1u l=0.45u    ; start switch, narrow for l
 
 * OFF-STATE CLAMPS
 * After release the Wilson's gates and the sink node would float between off devices.
-* These hold them at a rail, which also stops the transient solver on the release edge.
-* A clamp on WOUT was tried and stopped the solver on the release edge instead.
+* These hold them at a rail; floating, they stalled the transient solver on the release
+* edge. A clamp on WOUT was tried too, and stalled the solver there itself.
 XMCW WIN PWD VDD VDD sg13_hv_pmos w=1u l=0.45u      ; Wilson gates to VDD
 
 * SINK FROM PG
