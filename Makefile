@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := core rtrim startup
 PYTHON ?= python3
 
-.PHONY: all tables plots gds rules test pytest signoff crossings trim-mismatch clean
+.PHONY: all tables plots gds rules test pytest signoff crossings trim-mismatch trim-design model-records datasheet-plots clean
 
 # MAIN JOB
 all:
@@ -13,8 +13,11 @@ all:
 tables:
 	$(PYTHON) tools/gmid.py --out tables
 
-plots:
-	$(PYTHON) tools/plot_startup.py --out doc/startup_tt.png
+plots: datasheet-plots
+
+# The trim module's parameters, from the model fit at tt.
+trim-design: gds
+	$(PYTHON) tools/trim_design.py --out rosterbias/trim_design.py
 
 # LAYOUT
 gds:
@@ -51,6 +54,19 @@ trim-mismatch:
 	    echo "$$run $$(grep -o 'seed=[0-9]*' $$run/header.spice) $$(grep '^iout_error_pct' $$run/command.log)"; \
 	  done | sort -g -k5 | tail -3; \
 	done
+
+# Model records at each corner: every code at every 5 C, and the noise spectrum.
+model-records: gds
+	$(PYTHON) tools/model_records.py --out build/model
+
+GM_RUNS = build/signoff/rosterbias.sim.gm/spec/gm
+datasheet-plots: model-records
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) gm --corner $$corner || exit 1; \
+	  mkdir -p build/gm/$$corner && cp $(GM_RUNS)/$$corner/command.log build/gm/$$corner/; \
+	done
+	$(PYTHON) tools/plot_datasheet.py --records build --out doc
+	$(PYTHON) tools/plot_startup.py --run build/model/tt --out doc/startup_tt.png
 
 clean:
 	rm -rf build

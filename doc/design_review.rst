@@ -25,9 +25,10 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
      - serious
      - R_lsb is 1.525% of R(16), taken from the simulated exponent. Codes 15, 16
        and 17 give steps of 2.3%, and the trim module uses alpha = 1.49 from the top
-       at codes 0 to 31. R12 later resized R_lsb to 1.35% and refitted alpha to 1.48.
+       at codes 0 to 31. R12 later resized R_lsb to 1.35%. The trim module now takes
+       alpha and the step from the model fit at tt (``rosterbias/trim_design.py``).
      - trim bench (``iout0_code15_ua`` to ``iout0_code17_ua``), rows
-       ``iout_trimmed``; ``model_agreement`` when the model lands
+       ``iout_trimmed`` and ``model_agreement``
    * - R2
      - A step taken from the mid code lands one code off at the range ends, and a
        linear step refuses a part that code 0 would trim.
@@ -133,7 +134,8 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
    * - R12
      - The trim steps ran from 1.8% to 3.1% and the span from -27% to +48%.
      - moderate
-     - R_lsb is half a 449 ohm unit of R(16) = 37 units, 1.35%. At tt the window
+     - R_lsb is half a unit of R(16) = 37 units, 1.35% (the unit was 449 ohm then,
+       and is 455 ohm since the strip grew to 3.25 um). At tt the window
        between a -25% span and a 2.6% top step was empty by 0.05%, so bit 4 carries
        a seventh of a unit more than 16 LSB, which lowers codes 0 to 15 only. The
        trim module models that excess. The codes bench sweeps all 32 codes in one
@@ -162,13 +164,20 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
    * - R15
      - The model's known terms (contacts, one alpha, a fixed Ron0) use up its 2%.
      - serious
-     - Not built yet: the model comes next.
-     - ``model_agreement``, in ``signoff/pending``
+     - The model bench fits R_unit on rtrim's own strips, so the contacts are inside
+       it, fits Ron0 against temperature and supply, and fits the core on rtrim
+       itself at codes 4, 12, 20 and 28, which the comparison never uses. alpha
+       carries a temperature term, and the temperature law a term in log T (see
+       doc/notes.rst, "Model: one temperature exponent").
+     - row ``model_agreement`` at the three corners; ``tests/test_model.py``
    * - R16
      - The model's fit and its comparison share temperatures.
      - moderate
-     - Not built yet: the model comes next.
-     - ``model_agreement``, in ``signoff/pending``
+     - The comparison grid runs at -40, 0, 85 and 125 C, so 0 and 85 C lie between
+       the fit's -40, 27 and 125 C, at codes 0, 8, 16, 24 and 31 and at 2.7 and
+       3.6 V, none of which a fit uses.
+     - row ``model_agreement``; the grid points print as ``grid_c*_ua`` beside the
+       model's ``grid_c*_model_ua``
    * - R17
      - Benches that wire the blocks themselves would lose the route estimates, and
        the release bench kept its own copy of the PMOS string.

@@ -200,9 +200,47 @@ Untrimmed current at ff with rppd bcs, 125 C
 The crossing runs (doc/crossings.rst) put the untrimmed mid-code output at 14.09 uA
 at ff with rppd bcs and 125 C, 40.9% high against the 40% of row ``function``. Cause:
 fast MOS and low rppd both raise the constant-gm current, and the current rises with
-temperature because gm is held while the mobility falls. The trim brings that part
-within 0.65% at code 10. A 2% lower nominal current would close the case but moves the
-typical mid code and rtrim's drawn string; the case stands in ``signoff/pending``.
+temperature because gm is held while the mobility falls. The spread was also centred
+high, because the typical mid code gave 10.09 uA.
+
+Two ways of lowering the whole current by about 2% were tried. A mirror of 1:1.95
+(main units 46.8 um wide) brought the case to 37.4% in the ramp crossing run, but the
+specification describes a 1:2 mirror, so it was taken back. The rtrim strip is now
+3.25 um long instead of 3.2 um, 455 ohm instead of 449 ohm at tt. Every ratio of the
+string stays, so the trim step and span keep their shape, and the case now reads
+37.9% (ss with rppd wcs at -40 C reads -25.1%). The layout script takes the length as a
+constant, and DRC, LVS and the rule script passed on the redrawn block.
+
+Model: one temperature exponent
+-------------------------------
+
+The first fit wrote the core current as I_ref (R / R_ref)^-alpha(T) (T / T_ref)^beta.
+Fitted on the core sweep at -40, 27 and 125 C, it sat 2.3% above the transistors at
+27 C and 1.1 to 1.4% below them at both ends, and the comparison grid at tt read
+1.94% against the 2% of row ``model_agreement``. The log of the current is curved
+in log T: at gm/ID near 10 the core is in moderate inversion, and neither the
+strong- nor the weak-inversion law holds over 165 K. The exponent now carries a
+term in log T, (T / T_ref)^(beta + beta2 log(T / T_ref)). The same run refitted
+offline gave 0.63%, and the bench then read 0.64% at tt, 0.59% at ss_cold and
+0.71% at ff_hot.
+
+Model: the supply term counted the switches twice
+-------------------------------------------------
+
+The supply coefficient was first the relative slope of IOUT0 against VDD. The known-
+answer test of the fit, on points made from a model with a 1e-3 /V coefficient,
+returned 0.4e-3, because the switch on-resistance already moves R with the supply.
+The fit now divides each output by what the rtrim, core and mirror terms predict at
+that supply, and fits the slope of the rest.
+
+Model bench windows
+-------------------
+
+The model bench changes code and supply inside one transient a temperature, rather
+than starting the core again for every point. A step from code 0 to code 8 at tt and
+-40 C settled with a time constant of about 2 us: the 3 us average that ends 15 us
+after the step reads 0.004% under the final value, and one that ends 10 us after
+the step reads 0.05% under it. The bench keeps 15 us windows.
 
 Mismatch samples run at one corner a call
 -----------------------------------------

@@ -17,6 +17,7 @@ BUS = 4.0             # switch bus height
 VIA = 0.19
 VIA_SPACE = 0.22
 ARRAY_SPACE = 0.29    # cut spacing once an array has more than 3 rows and 3 columns
+UNIT_LENGTH = 3.25    # rppd strip length, body only
 
 # ARRAY ORDER
 # Positions from left to right. The small bits are centred on position 31, which is also the
@@ -221,8 +222,9 @@ for side in ("bottom", "top"):
 # Each head's Metal1 grows outwards by 0.6 um to take two rows of Via1 (ten cuts, about 0.9 ohm),
 # because the bit-0 and bit-1 switch paths pass through a head.
 y_array = 10.5 + BUS + 1.5 + 1.53 + TRACK + (counts["bottom"] - 1) * TRACK_PITCH
-head = {"bottom": (y_array - 1.03, y_array - 0.13), "top": (y_array + 3.33, y_array + 4.23)}
-unit = kit.pcell("rppd", w="2u", l="3.2u")
+head = {"bottom": (y_array - 1.03, y_array - 0.13),
+        "top": (y_array + UNIT_LENGTH + 0.13, y_array + UNIT_LENGTH + 1.03)}
+unit = kit.pcell("rppd", w="2u", l=f"{UNIT_LENGTH}u")
 for p in range(POSITIONS):
     place(unit, p * PITCH, y_array)
     for y0, y1 in head.values():

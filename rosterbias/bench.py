@@ -55,19 +55,32 @@ def working_transistors(text):
     return found
 
 
-def top_deck(header, netlist, vdd, control, code=16):
-    fixtures = ROOT / "benches"
-
+def leaf_includes(netlist):
     # A leaf in signoff's netlist may be the extracted layout, so only the others come from spice/.
     present = defined_subcircuits(netlist)
-    leaves = "".join(f".include {ROOT / 'spice' / leaf}.sp\n" for leaf in LEAVES if leaf not in present)
-    return f"""* rosterbias command bench
+    return "".join(f".include {ROOT / 'spice' / leaf}.sp\n" for leaf in LEAVES if leaf not in present)
+
+
+def deck(title, header, netlist, body, control):
+    return f"""* rosterbias {title}
 .include {header}
 .include {netlist}
-{leaves}.include {ROOT / "spice" / "rosterbias.sp"}
+{leaf_includes(netlist)}.include {ROOT / "spice" / "rosterbias.sp"}
 .include {ROOT / "spice" / "routes.sp"}
 
-.param vdd={vdd}
+{body}
+
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def top_deck(header, netlist, vdd, control, code=16):
+    fixtures = ROOT / "benches"
+    body = f""".param vdd={vdd}
 .param code={code}
 
 VSUP sup 0 pwl(0 0 1u {{vdd}})
@@ -77,14 +90,8 @@ CSUP vdd 0 1n
 
 XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
 
-.include {fixtures / "next_stages.inc"}
-
-.control
-set num_threads=1
-{control}
-.endc
-.end
-"""
+.include {fixtures / "next_stages.inc"}"""
+    return deck("command bench", header, netlist, body, control)
 
 
 def settled_outputs(label):
@@ -146,9 +153,14 @@ def room_trim(env, codes=(15, 16, 17)):
     return figures(log, [f"code{code}_iout0" for code in codes])
 
 
-def standalone(deck_name, parameters=None):
-    # A bench deck run outside signoff: typical kit models, absolute includes.
+def standalone(deck_name, parameters=None, header=None, netlist=None):
+    """A bench deck run outside signoff, with absolute includes. Without a header it takes the
+    kit's typical models; with signoff's header and netlist the drawn leaves run extracted."""
     text = (ROOT / "benches" / deck_name).read_text()
+    if netlist:
+        present = defined_subcircuits(netlist)
+        text = re.sub(r"^\.include \.\./spice/(\w+)\.sp\n",
+                      lambda match: "" if match.group(1) in present else match.group(0), text, flags=re.M)
     text = re.sub(r"^\.include \.\./", f".include {ROOT}/", text, flags=re.M)
     text = re.sub(r"^\.include (\w+\.inc)", rf".include {ROOT}/benches/\1", text, flags=re.M)
 
@@ -157,7 +169,10 @@ def standalone(deck_name, parameters=None):
         options = tomllib.load(config)["spice"]["options"]
 
     title, rest = text.split("\n", 1)
-    models = [f".lib {KIT / 'models' / model}" for model in TYPICAL_MODELS] + [".temp 27", f".option {options}"]
+    if header:
+        models = [f".include {header}", f".include {netlist}", f".option {options}"]
+    else:
+        models = [f".lib {KIT / 'models' / model}" for model in TYPICAL_MODELS] + [".temp 27", f".option {options}"]
     text = "\n".join([title] + models + [rest])
 
     for name, value in (parameters or {}).items():

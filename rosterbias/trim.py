@@ -2,6 +2,8 @@ import math
 import numbers
 from dataclasses import dataclass
 
+from rosterbias import trim_design
+
 
 class ReadingError(ValueError):
     pass
@@ -27,7 +29,7 @@ class TrimParameters:
         return 1.0 - (self.highest_code - self.mid_code) * self.lsb_fraction
 
 
-def trim_parameters(alpha=1.40, lsb_fraction=0.015, excess_fraction=0.0):
+def trim_parameters(alpha, lsb_fraction, excess_fraction=0.0):
     if not alpha > 0:
         raise ValueError(f"alpha must be positive, got {alpha!r}")
     if not lsb_fraction > 0:
@@ -42,12 +44,10 @@ def trim_parameters(alpha=1.40, lsb_fraction=0.015, excess_fraction=0.0):
     return parameters
 
 
-PROVISIONAL = trim_parameters()
-
 # DESIGN VALUES
-# R_lsb is half a unit of R(16) = 37 units, and bit 4 carries a seventh of a unit more.
-# alpha is the fit of the codes bench at tt over codes 0 to 31 (0.43% worst residual).
-DESIGN = trim_parameters(alpha=1.48, lsb_fraction=0.5 / 37, excess_fraction=(1 / 7) / 37)
+# From the model fit at tt, written by tools/trim_design.py.
+DESIGN = trim_parameters(alpha=trim_design.ALPHA, lsb_fraction=trim_design.LSB_FRACTION,
+                         excess_fraction=trim_design.EXCESS_FRACTION)
 
 
 def check_reading(reading):
@@ -70,7 +70,7 @@ def check_code(code, parameters):
     return int(code)
 
 
-def resistance_ratio(code, parameters=PROVISIONAL):
+def resistance_ratio(code, parameters=DESIGN):
     code = check_code(code, parameters)
 
     # R(code) / R(16)
@@ -80,13 +80,13 @@ def resistance_ratio(code, parameters=PROVISIONAL):
     return ratio
 
 
-def predicted_current(reading_at_mid, code, parameters=PROVISIONAL):
+def predicted_current(reading_at_mid, code, parameters=DESIGN):
     reading_at_mid = check_reading(reading_at_mid)
 
     return reading_at_mid * resistance_ratio(code, parameters) ** (-parameters.alpha)
 
 
-def exact_code(reading_at_mid, parameters=PROVISIONAL):
+def exact_code(reading_at_mid, parameters=DESIGN):
     reading_at_mid = check_reading(reading_at_mid)
 
     # resistance that brings the output to target
@@ -105,7 +105,7 @@ def exact_code(reading_at_mid, parameters=PROVISIONAL):
     return parameters.mid_code - (parameters.mid_code - code) / (1 + parameters.excess_fraction / parameters.lsb_fraction)
 
 
-def pick_code(reading_at_mid, parameters=PROVISIONAL):
+def pick_code(reading_at_mid, parameters=DESIGN):
     code = exact_code(reading_at_mid, parameters)
 
     # refuse beyond half a step past the ends

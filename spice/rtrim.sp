@@ -1,80 +1,81 @@
 .subckt rtrim VDD VSS RTOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * RESISTOR CHAIN
-* Every strip is the same 2 um x 3.2 um unit, R_unit = 449 ohm at tt 27 C, so that the
-* layout can interdigitate them. The trim segments sit at the VSS end, where the switches get
+* Every strip is the same 2 um x 3.25 um unit, R_unit = 455 ohm at tt 27 C, so that the
+* layout can interdigitate them. The 3.25 um length sets the untrimmed mid code 1.3% under
+* 10 uA at tt, so that fast MOS with low rppd at 125 C stays inside 40%. The trim segments sit at the VSS end, where the switches get
 * the most gate drive; the base sits above them up to RTOP. R(16) = 37 R_unit + 16 Ron0, so
 * R_lsb is 1.35% of R(16).
 
 * bit 0: half a unit
-XRbit0_1 tap1 VSS VSS rppd w=2u l=3.2u b=0 ; 2 units in parallel: bit 0
-XRbit0_2 tap1 VSS VSS rppd w=2u l=3.2u b=0
+XRbit0_1 tap1 VSS VSS rppd w=2u l=3.25u b=0 ; 2 units in parallel: bit 0
+XRbit0_2 tap1 VSS VSS rppd w=2u l=3.25u b=0
 
 * bit 1: one unit
-XRbit1_1 tap2 tap1 VSS rppd w=2u l=3.2u b=0 ; 1 unit: bit 1
+XRbit1_1 tap2 tap1 VSS rppd w=2u l=3.25u b=0 ; 1 unit: bit 1
 
 * bit 2: 2 units
-XRbit2_1 tap3 bit2_1 VSS rppd w=2u l=3.2u b=0 ; 2 units in series: bit 2
-XRbit2_2 bit2_1 tap2 VSS rppd w=2u l=3.2u b=0
+XRbit2_1 tap3 bit2_1 VSS rppd w=2u l=3.25u b=0 ; 2 units in series: bit 2
+XRbit2_2 bit2_1 tap2 VSS rppd w=2u l=3.25u b=0
 
 * bit 3: 4 units
-XRbit3_1 tap4 bit3_1 VSS rppd w=2u l=3.2u b=0 ; 4 units in series: bit 3
-XRbit3_2 bit3_1 bit3_2 VSS rppd w=2u l=3.2u b=0
-XRbit3_3 bit3_2 bit3_3 VSS rppd w=2u l=3.2u b=0
-XRbit3_4 bit3_3 tap3 VSS rppd w=2u l=3.2u b=0
+XRbit3_1 tap4 bit3_1 VSS rppd w=2u l=3.25u b=0 ; 4 units in series: bit 3
+XRbit3_2 bit3_1 bit3_2 VSS rppd w=2u l=3.25u b=0
+XRbit3_3 bit3_2 bit3_3 VSS rppd w=2u l=3.25u b=0
+XRbit3_4 bit3_3 tap3 VSS rppd w=2u l=3.25u b=0
 
 * bit 4: 8 units and a seventh
 * The seventh of a unit lifts codes 0 to 15 by 0.39% of R(16), so that code 0 reaches -25% of
 * the mid-code current while the step at code 31 stays under 2.6%; the step from code 15
 * to 16 grows to 2.5%.
-XRbit4_1 tap5 bit4_1 VSS rppd w=2u l=3.2u b=0 ; 8 units in series: bit 4
-XRbit4_2 bit4_1 bit4_2 VSS rppd w=2u l=3.2u b=0
-XRbit4_3 bit4_2 bit4_3 VSS rppd w=2u l=3.2u b=0
-XRbit4_4 bit4_3 bit4_4 VSS rppd w=2u l=3.2u b=0
-XRbit4_5 bit4_4 bit4_5 VSS rppd w=2u l=3.2u b=0
-XRbit4_6 bit4_5 bit4_6 VSS rppd w=2u l=3.2u b=0
-XRbit4_7 bit4_6 bit4_7 VSS rppd w=2u l=3.2u b=0
-XRbit4_8 bit4_7 bit4_8 VSS rppd w=2u l=3.2u b=0
-XRbit4_excess1 bit4_8 tap4 VSS rppd w=2u l=3.2u b=0 ; 7 units in parallel: a seventh
-XRbit4_excess2 bit4_8 tap4 VSS rppd w=2u l=3.2u b=0
-XRbit4_excess3 bit4_8 tap4 VSS rppd w=2u l=3.2u b=0
-XRbit4_excess4 bit4_8 tap4 VSS rppd w=2u l=3.2u b=0
-XRbit4_excess5 bit4_8 tap4 VSS rppd w=2u l=3.2u b=0
-XRbit4_excess6 bit4_8 tap4 VSS rppd w=2u l=3.2u b=0
-XRbit4_excess7 bit4_8 tap4 VSS rppd w=2u l=3.2u b=0
+XRbit4_1 tap5 bit4_1 VSS rppd w=2u l=3.25u b=0 ; 8 units in series: bit 4
+XRbit4_2 bit4_1 bit4_2 VSS rppd w=2u l=3.25u b=0
+XRbit4_3 bit4_2 bit4_3 VSS rppd w=2u l=3.25u b=0
+XRbit4_4 bit4_3 bit4_4 VSS rppd w=2u l=3.25u b=0
+XRbit4_5 bit4_4 bit4_5 VSS rppd w=2u l=3.25u b=0
+XRbit4_6 bit4_5 bit4_6 VSS rppd w=2u l=3.25u b=0
+XRbit4_7 bit4_6 bit4_7 VSS rppd w=2u l=3.25u b=0
+XRbit4_8 bit4_7 bit4_8 VSS rppd w=2u l=3.25u b=0
+XRbit4_excess1 bit4_8 tap4 VSS rppd w=2u l=3.25u b=0 ; 7 units in parallel: a seventh
+XRbit4_excess2 bit4_8 tap4 VSS rppd w=2u l=3.25u b=0
+XRbit4_excess3 bit4_8 tap4 VSS rppd w=2u l=3.25u b=0
+XRbit4_excess4 bit4_8 tap4 VSS rppd w=2u l=3.25u b=0
+XRbit4_excess5 bit4_8 tap4 VSS rppd w=2u l=3.25u b=0
+XRbit4_excess6 bit4_8 tap4 VSS rppd w=2u l=3.25u b=0
+XRbit4_excess7 bit4_8 tap4 VSS rppd w=2u l=3.25u b=0
 
 * base: 29.5 units
-XRbase1 RTOP base_1 VSS rppd w=2u l=3.2u b=0 ; 29 units in series and a half unit: base
-XRbase2 base_1 base_2 VSS rppd w=2u l=3.2u b=0
-XRbase3 base_2 base_3 VSS rppd w=2u l=3.2u b=0
-XRbase4 base_3 base_4 VSS rppd w=2u l=3.2u b=0
-XRbase5 base_4 base_5 VSS rppd w=2u l=3.2u b=0
-XRbase6 base_5 base_6 VSS rppd w=2u l=3.2u b=0
-XRbase7 base_6 base_7 VSS rppd w=2u l=3.2u b=0
-XRbase8 base_7 base_8 VSS rppd w=2u l=3.2u b=0
-XRbase9 base_8 base_9 VSS rppd w=2u l=3.2u b=0
-XRbase10 base_9 base_10 VSS rppd w=2u l=3.2u b=0
-XRbase11 base_10 base_11 VSS rppd w=2u l=3.2u b=0
-XRbase12 base_11 base_12 VSS rppd w=2u l=3.2u b=0
-XRbase13 base_12 base_13 VSS rppd w=2u l=3.2u b=0
-XRbase14 base_13 base_14 VSS rppd w=2u l=3.2u b=0
-XRbase15 base_14 base_15 VSS rppd w=2u l=3.2u b=0
-XRbase16 base_15 base_16 VSS rppd w=2u l=3.2u b=0
-XRbase17 base_16 base_17 VSS rppd w=2u l=3.2u b=0
-XRbase18 base_17 base_18 VSS rppd w=2u l=3.2u b=0
-XRbase19 base_18 base_19 VSS rppd w=2u l=3.2u b=0
-XRbase20 base_19 base_20 VSS rppd w=2u l=3.2u b=0
-XRbase21 base_20 base_21 VSS rppd w=2u l=3.2u b=0
-XRbase22 base_21 base_22 VSS rppd w=2u l=3.2u b=0
-XRbase23 base_22 base_23 VSS rppd w=2u l=3.2u b=0
-XRbase24 base_23 base_24 VSS rppd w=2u l=3.2u b=0
-XRbase25 base_24 base_25 VSS rppd w=2u l=3.2u b=0
-XRbase26 base_25 base_26 VSS rppd w=2u l=3.2u b=0
-XRbase27 base_26 base_27 VSS rppd w=2u l=3.2u b=0
-XRbase28 base_27 base_28 VSS rppd w=2u l=3.2u b=0
-XRbase29 base_28 base_29 VSS rppd w=2u l=3.2u b=0
-XRbase30 base_29 tap5 VSS rppd w=2u l=3.2u b=0
-XRbase31 base_29 tap5 VSS rppd w=2u l=3.2u b=0
+XRbase1 RTOP base_1 VSS rppd w=2u l=3.25u b=0 ; 29 units in series and a half unit: base
+XRbase2 base_1 base_2 VSS rppd w=2u l=3.25u b=0
+XRbase3 base_2 base_3 VSS rppd w=2u l=3.25u b=0
+XRbase4 base_3 base_4 VSS rppd w=2u l=3.25u b=0
+XRbase5 base_4 base_5 VSS rppd w=2u l=3.25u b=0
+XRbase6 base_5 base_6 VSS rppd w=2u l=3.25u b=0
+XRbase7 base_6 base_7 VSS rppd w=2u l=3.25u b=0
+XRbase8 base_7 base_8 VSS rppd w=2u l=3.25u b=0
+XRbase9 base_8 base_9 VSS rppd w=2u l=3.25u b=0
+XRbase10 base_9 base_10 VSS rppd w=2u l=3.25u b=0
+XRbase11 base_10 base_11 VSS rppd w=2u l=3.25u b=0
+XRbase12 base_11 base_12 VSS rppd w=2u l=3.25u b=0
+XRbase13 base_12 base_13 VSS rppd w=2u l=3.25u b=0
+XRbase14 base_13 base_14 VSS rppd w=2u l=3.25u b=0
+XRbase15 base_14 base_15 VSS rppd w=2u l=3.25u b=0
+XRbase16 base_15 base_16 VSS rppd w=2u l=3.25u b=0
+XRbase17 base_16 base_17 VSS rppd w=2u l=3.25u b=0
+XRbase18 base_17 base_18 VSS rppd w=2u l=3.25u b=0
+XRbase19 base_18 base_19 VSS rppd w=2u l=3.25u b=0
+XRbase20 base_19 base_20 VSS rppd w=2u l=3.25u b=0
+XRbase21 base_20 base_21 VSS rppd w=2u l=3.25u b=0
+XRbase22 base_21 base_22 VSS rppd w=2u l=3.25u b=0
+XRbase23 base_22 base_23 VSS rppd w=2u l=3.25u b=0
+XRbase24 base_23 base_24 VSS rppd w=2u l=3.25u b=0
+XRbase25 base_24 base_25 VSS rppd w=2u l=3.25u b=0
+XRbase26 base_25 base_26 VSS rppd w=2u l=3.25u b=0
+XRbase27 base_26 base_27 VSS rppd w=2u l=3.25u b=0
+XRbase28 base_27 base_28 VSS rppd w=2u l=3.25u b=0
+XRbase29 base_28 base_29 VSS rppd w=2u l=3.25u b=0
+XRbase30 base_29 tap5 VSS rppd w=2u l=3.25u b=0
+XRbase31 base_29 tap5 VSS rppd w=2u l=3.25u b=0
 
 * SWITCHES
 * Each bit's switch has half the fingers of the bit below it, so its Ron is 2^i Ron0 and

@@ -1,10 +1,10 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from rosterbias.trim import (
     DESIGN,
-    PROVISIONAL,
     ReadingError,
     TrimRangeError,
     exact_code,
@@ -16,6 +16,7 @@ from rosterbias.trim import (
 )
 
 TARGET = 10e-6
+HAND = trim_parameters(alpha=1.40, lsb_fraction=0.015)
 
 # Hand values use alpha = 1.4 and lsb_fraction = 0.015, so R_base / R(16) = 1 - 15 * 0.015 = 0.775,
 # ratio = (reading / target) ** (1 / 1.4) and code = 31 - (ratio - 0.775) / 0.015.
@@ -38,22 +39,21 @@ KNOWN_CODES = [
 
 
 def half_step(reading, code):
-    here = predicted_current(reading, code)
+    here = predicted_current(reading, code, HAND)
     neighbours = [neighbour for neighbour in (code - 1, code + 1) if 0 <= neighbour <= 31]
-    return max(abs(predicted_current(reading, neighbour) - here) for neighbour in neighbours) / 2
+    return max(abs(predicted_current(reading, neighbour, HAND) - here) for neighbour in neighbours) / 2
 
 
-def test_provisional_parameters():
-    assert PROVISIONAL == trim_parameters(alpha=1.40, lsb_fraction=0.015)
-    assert PROVISIONAL.mid_code == 16
-    assert (PROVISIONAL.lowest_code, PROVISIONAL.highest_code) == (0, 31)
-    assert PROVISIONAL.target == TARGET
-    assert PROVISIONAL.base_fraction == pytest.approx(0.775, abs=1e-12)
+def test_hand_parameters():
+    assert HAND.mid_code == 16
+    assert (HAND.lowest_code, HAND.highest_code) == (0, 31)
+    assert HAND.target == TARGET
+    assert HAND.base_fraction == pytest.approx(0.775, abs=1e-12)
 
 
 def test_parameters_are_frozen():
     with pytest.raises(AttributeError):
-        PROVISIONAL.alpha = 1.3
+        HAND.alpha = 1.3
 
 
 @pytest.mark.parametrize(
@@ -84,7 +84,7 @@ def test_bad_excess_raises(excess_fraction):
     ],
 )
 def test_resistance_ratio(code, ratio):
-    assert resistance_ratio(code) == pytest.approx(ratio, abs=1e-12)
+    assert resistance_ratio(code, HAND) == pytest.approx(ratio, abs=1e-12)
 
 
 @pytest.mark.parametrize(
@@ -103,23 +103,23 @@ def test_resistance_ratio(code, ratio):
     ],
 )
 def test_predicted_current(reading, code, current):
-    assert predicted_current(reading, code) == pytest.approx(current, rel=2e-5)
+    assert predicted_current(reading, code, HAND) == pytest.approx(current, rel=2e-5)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 15.5, "16", None, True])
 def test_predicted_current_refuses_bad_code(code):
     with pytest.raises(ValueError):
-        predicted_current(10e-6, code)
+        predicted_current(10e-6, code, HAND)
 
 
 @pytest.mark.parametrize("fraction, code_exact, code", KNOWN_CODES)
 def test_exact_code(fraction, code_exact, code):
-    assert exact_code(fraction * TARGET) == pytest.approx(code_exact, abs=0.005)
+    assert exact_code(fraction * TARGET, HAND) == pytest.approx(code_exact, abs=0.005)
 
 
 @pytest.mark.parametrize("fraction, code_exact, code", KNOWN_CODES)
 def test_pick_code(fraction, code_exact, code):
-    picked = pick_code(fraction * TARGET)
+    picked = pick_code(fraction * TARGET, HAND)
 
     assert picked == code
     assert type(picked) is int
@@ -128,19 +128,19 @@ def test_pick_code(fraction, code_exact, code):
 @pytest.mark.parametrize("fraction, code_exact, code", KNOWN_CODES)
 def test_picked_code_lands_within_half_a_step(fraction, code_exact, code):
     reading = fraction * TARGET
-    picked = pick_code(reading)
+    picked = pick_code(reading, HAND)
 
-    assert abs(predicted_current(reading, picked) - TARGET) <= half_step(reading, picked)
+    assert abs(predicted_current(reading, picked, HAND) - TARGET) <= half_step(reading, picked)
 
 
 def test_ends_of_design_review():
     # 0.765 * 0.82 ** -1.4 = 1.0100
-    assert pick_code(7.65e-6) == 28
-    assert predicted_current(7.65e-6, 28) / TARGET - 1 == pytest.approx(0.0100, abs=1e-4)
+    assert pick_code(7.65e-6, HAND) == 28
+    assert predicted_current(7.65e-6, 28, HAND) / TARGET - 1 == pytest.approx(0.0100, abs=1e-4)
 
     # 1.342 * 1.24 ** -1.4 = 0.99303
-    assert pick_code(13.42e-6) == 0
-    assert predicted_current(13.42e-6, 0) / TARGET - 1 == pytest.approx(-0.0070, abs=1e-4)
+    assert pick_code(13.42e-6, HAND) == 0
+    assert predicted_current(13.42e-6, 0, HAND) / TARGET - 1 == pytest.approx(-0.0070, abs=1e-4)
 
 
 # Code -0.5 needs ratio 0.775 + 31.5 * 0.015 = 1.2475, a reading of 1.2475 ** 1.4 = 1.36288 of target.
@@ -155,7 +155,7 @@ def test_ends_of_design_review():
     ],
 )
 def test_reading_just_inside_an_end(fraction, code):
-    assert pick_code(fraction * TARGET) == code
+    assert pick_code(fraction * TARGET, HAND) == code
 
 
 @pytest.mark.parametrize(
@@ -172,7 +172,7 @@ def test_reading_just_inside_an_end(fraction, code):
 )
 def test_reading_beyond_an_end_raises(fraction):
     with pytest.raises(TrimRangeError):
-        pick_code(fraction * TARGET)
+        pick_code(fraction * TARGET, HAND)
 
 
 def test_range_error_is_a_value_error():
@@ -186,9 +186,9 @@ def test_range_error_is_a_value_error():
 )
 def test_garbled_or_missing_reading_raises(reading):
     with pytest.raises(ReadingError):
-        pick_code(reading)
+        pick_code(reading, HAND)
     with pytest.raises(ReadingError):
-        exact_code(reading)
+        exact_code(reading, HAND)
 
 
 @pytest.mark.parametrize(
@@ -229,14 +229,16 @@ def test_parse_reading_refuses_garbled_line(line):
 
 
 def test_bench_line_to_code():
-    assert pick_code(parse_reading("iout0_code16 = 7.65e-06")) == 28
+    assert pick_code(parse_reading("iout0_code16 = 7.65e-06"), HAND) == 28
 
 
-# DESIGN PARAMETERS
+# TYPED DESIGN PARAMETERS
 # alpha = 1.48, lsb_fraction = 1/74 and excess_fraction = 1/259, so R_base / R(16) = 59/74 = 0.79730
 # and the excess is 0.2857 of a step. ratio = (reading / target) ** (1 / 1.48); on the upper line
 # code = 31 - (ratio - 0.79730) / 0.0135135, which below code 15 moves up by 0.2857.
-DESIGN_CODES = [
+TYPED = trim_parameters(alpha=1.48, lsb_fraction=1 / 74, excess_fraction=1 / 259)
+
+TYPED_CODES = [
     # ratio 0.83443 gives 31 - 0.03713 / 0.0135135 = 28.25
     (0.765, 28.25, 28),
     # ratio 1.21989 gives -0.27 on the upper line, 0.01 below code 15
@@ -251,17 +253,17 @@ DESIGN_CODES = [
 ]
 
 
-@pytest.mark.parametrize("fraction, code, picked", DESIGN_CODES)
+@pytest.mark.parametrize("fraction, code, picked", TYPED_CODES)
 def test_design_codes(fraction, code, picked):
     reading = fraction * TARGET
-    assert exact_code(reading, DESIGN) == pytest.approx(code, abs=0.02)
-    assert pick_code(reading, DESIGN) == picked
+    assert exact_code(reading, TYPED) == pytest.approx(code, abs=0.02)
+    assert pick_code(reading, TYPED) == picked
 
 
-@pytest.mark.parametrize("fraction, code, picked", DESIGN_CODES)
+@pytest.mark.parametrize("fraction, code, picked", TYPED_CODES)
 def test_design_lands_within_half_a_step(fraction, code, picked):
     reading = fraction * TARGET
-    landed = predicted_current(reading, picked, DESIGN)
+    landed = predicted_current(reading, picked, TYPED)
 
     # one step is at most 2.6% of current at the top of the range
     assert abs(landed - TARGET) / TARGET < 0.013
@@ -269,17 +271,43 @@ def test_design_lands_within_half_a_step(fraction, code, picked):
 
 def test_design_excess_below_the_mid_code():
     # codes 15 and 16 are one step and the excess apart: 1/74 + 1/259 = 0.017375
-    assert resistance_ratio(15, DESIGN) - resistance_ratio(16, DESIGN) == pytest.approx(0.017375, abs=1e-6)
-    assert resistance_ratio(16, DESIGN) - resistance_ratio(17, DESIGN) == pytest.approx(1 / 74, abs=1e-12)
+    assert resistance_ratio(15, TYPED) - resistance_ratio(16, TYPED) == pytest.approx(0.017375, abs=1e-6)
+    assert resistance_ratio(16, TYPED) - resistance_ratio(17, TYPED) == pytest.approx(1 / 74, abs=1e-12)
 
 
 @pytest.mark.parametrize("fraction, picked", [(1.352, 0), (0.707, 31)])
 def test_design_ends_inside(fraction, picked):
     # code -0.5 needs 1.35332 of target and code 31.5 needs 0.70620
-    assert pick_code(fraction * TARGET, DESIGN) == picked
+    assert pick_code(fraction * TARGET, TYPED) == picked
 
 
 @pytest.mark.parametrize("fraction", [1.355, 0.705])
 def test_design_ends_outside(fraction):
     with pytest.raises(TrimRangeError):
-        pick_code(fraction * TARGET, DESIGN)
+        pick_code(fraction * TARGET, TYPED)
+
+
+# GENERATED DESIGN PARAMETERS
+
+def test_design_comes_from_the_generated_file():
+    from rosterbias import trim_design
+
+    assert DESIGN == trim_parameters(alpha=trim_design.ALPHA, lsb_fraction=trim_design.LSB_FRACTION,
+                                     excess_fraction=trim_design.EXCESS_FRACTION)
+    text = (Path(trim_design.__file__)).read_text()
+    assert text.startswith("# Generated by tools/trim_design.py")
+
+
+def test_functions_default_to_the_design():
+    for fraction in (0.8, 1.0, 1.25):
+        reading = fraction * TARGET
+        assert pick_code(reading) == pick_code(reading, DESIGN)
+        assert exact_code(reading) == exact_code(reading, DESIGN)
+    assert resistance_ratio(3) == resistance_ratio(3, DESIGN)
+
+
+def test_design_is_near_the_drawn_string():
+    # half a unit of R(16) = 37 units, less the switch, and a seventh of a unit below code 16
+    assert DESIGN.lsb_fraction == pytest.approx(0.5 / 37, rel=0.03)
+    assert DESIGN.excess_fraction == pytest.approx((1 / 7) / 37, rel=0.03)
+    assert 1.3 < DESIGN.alpha < 1.7

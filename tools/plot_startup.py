@@ -19,14 +19,17 @@ wrdata waves.txt v(sup) v(xstart.pwd) v(xstart.pwu) i(vkick) i(vcore) i(vpg)
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="doc/startup_tt.png")
+    parser.add_argument("--run", default="build/model/tt",
+                        help="a signoff run folder at tt whose header.spice and cells.spice hold the extracted leaves")
     arguments = parser.parse_args()
+    run = Path(arguments.run).resolve()
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    # 1 us ramp at tt
-    deck = bench.standalone("startup.sp", {"ramp": "1u"})
+    # 1 us ramp at tt, drawn leaves extracted
+    deck = bench.standalone("startup.sp", {"ramp": "1u"}, run / "header.spice", run / "cells.spice")
     deck = re.sub(r"^\.control.*?^\.endc", CONTROL, deck, flags=re.M | re.S)
     folder = bench.ROOT / "build" / "plot_startup"
     bench.run_ngspice(deck, folder, "startup_tt")
@@ -45,7 +48,7 @@ def main():
     currents.set_ylabel("uA")
     currents.set_xlabel("time (us)")
     currents.legend(loc="right")
-    figure.suptitle("Start-up at tt, 27 C, 1 us ramp to 3.3 V (schematic, tools/plot_startup.py)", fontsize=9)
+    figure.suptitle("Start-up at tt, 27 C, 1 us ramp to 3.3 V (core, rtrim and start-up extracted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=80)
 
