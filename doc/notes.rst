@@ -200,16 +200,20 @@ Untrimmed current at ff with rppd bcs, 125 C
 The crossing runs (doc/crossings.rst) put the untrimmed mid-code output at 14.09 uA
 at ff with rppd bcs and 125 C, 40.9% high against the 40% of row ``function``. Cause:
 fast MOS and low rppd both raise the constant-gm current, and the current rises with
-temperature because gm is held while the mobility falls. The spread was also centred
-high, because the typical mid code gave 10.09 uA.
+temperature because gm is held while the mobility falls. The untrimmed spread runs
+from 0.765 (ss with rppd wcs, -40 C) to 1.409 (ff with rppd bcs, 125 C) of 10 uA, a
+ratio of 1.84, so its geometric middle lies 4% above 10 uA, while the typical mid code
+gave 9.91 uA.
 
 Two ways of lowering the whole current by about 2% were tried. A mirror of 1:1.95
 (main units 46.8 um wide) brought the case to 37.4% in the ramp crossing run, but the
 specification describes a 1:2 mirror, so it was taken back. The rtrim strip is now
 3.25 um long instead of 3.2 um, 455 ohm instead of 449 ohm at tt. Every ratio of the
-string stays, so the trim step and span keep their shape, and the case now reads
-37.9% (ss with rppd wcs at -40 C reads -25.1%). The layout script takes the length as a
-constant, and DRC, LVS and the rule script passed on the redrawn block.
+string stays, so the trim step and span keep their shape (the codes bench at tt read
+steps of 1.60 to 2.57% and a span of -25.1% and +40.3%). The case now reads 37.9%,
+ss with rppd wcs at -40 C reads -25.1%, and the typical mid code reads 9.70 uA, 3.0%
+under 10 uA against the 5% of row ``function_tt``. The layout script takes the length
+as a constant, and DRC, LVS and the rule script passed on the redrawn block.
 
 Model: one temperature exponent
 -------------------------------
@@ -222,7 +226,7 @@ in log T: at gm/ID near 10 the core is in moderate inversion, and neither the
 strong- nor the weak-inversion law holds over 165 K. The exponent now carries a
 term in log T, (T / T_ref)^(beta + beta2 log(T / T_ref)). The same run refitted
 offline gave 0.63%, and the bench then read 0.64% at tt, 0.59% at ss_cold and
-0.71% at ff_hot.
+0.71% at ff_hot (runs while designing, before the rtrim strip was lengthened).
 
 Model: the supply term counted the switches twice
 -------------------------------------------------

@@ -2,8 +2,8 @@
 
 * RESISTOR CHAIN
 * Every strip is the same 2 um x 3.25 um unit, R_unit = 455 ohm at tt 27 C, so that the
-* layout can interdigitate them. The 3.25 um length sets the untrimmed mid code 1.3% under
-* 10 uA at tt, so that fast MOS with low rppd at 125 C stays inside 40%. The trim segments sit at the VSS end, where the switches get
+* layout can interdigitate them. The 3.25 um length sets the untrimmed mid code 3% under
+* 10 uA at tt, so that fast MOS with low rppd at 125 C stays inside 40% untrimmed. The trim segments sit at the VSS end, where the switches get
 * the most gate drive; the base sits above them up to RTOP. R(16) = 37 R_unit + 16 Ron0, so
 * R_lsb is 1.35% of R(16).
 
