@@ -17,7 +17,9 @@ COLOURS = {-40: "tab:blue", 0: "tab:green", 85: "tab:orange", 125: "tab:red"}
 
 
 def table(path):
-    return numpy.genfromtxt(path, delimiter=",", comments="#", names=True)
+    # one comment line that says where the record comes from, then the column names
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    return numpy.genfromtxt(lines, delimiter=",", names=True)
 
 
 def printed(path, name):

@@ -1,0 +1,135 @@
+Rosterbias datasheet
+====================
+
+Rosterbias is a trimmed constant-gm bias macro for IHP SG13G2. It sources four 10 uA
+outputs whose gm-setting current holds from 2.7 to 3.6 V and from -40 to 125 C. A
+cascoded beta multiplier with K = 4 sets a branch current of about 5 uA whose gm is
+fixed by an rppd resistor. A 5-bit rppd segment in that resistor trims the current at
+one room-temperature insertion, and a cascoded PMOS mirror copies the branch current
+1:2 into each output. A current-mode start-up kicks both core loops and then switches
+itself off. Every device is sg13_hv MOS, rppd or cap_cmim.
+
+The design has no logic. The trim code arrives on static pins from the chip's fuse
+register, so there is no RTL, no RTL bench and no OpenROAD flow.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 2.7 to 3.6 V
+   * - VSS
+     - ground
+     - ground and substrate
+   * - IOUT0 to IOUT3
+     - output
+     - 10 uA sourced into the next stage, 0.3 V to VDD - 0.8 V
+   * - TRIM4 to TRIM0
+     - input
+     - static CMOS levels at VDD, TRIM4 is the MSB; code 16 is the mid code, and a
+       higher code gives more current
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 2.7 to 3.6 V; ramps of 1 us and 1 ms are signed off. Ramps up to 100 ms and dips
+       from 0 to 2.4 V were run on the first circuit's schematic at the design review
+       (doc/design_review.rst)
+   * - Temperature
+     - -40 to 125 C
+   * - Load
+     - each output into a next stage at 0.3 V to VDD - 0.8 V; the benches load every
+       output with an NMOS diode of two core units (20/4.8 um, two fingers, each)
+   * - Trim pins
+     - held static; a 1 at VDD, driven through 1 kohm with 1 ns edges in the benches
+
+Figures
+-------
+
+@FIGURES@
+
+Trim
+----
+
+The trim segment sits at the VSS end of the core resistor. Every strip is the same
+2 x 3.25 um rppd unit, 455 ohm at tt and 27 C. R(code) = 29.5 R_unit + (31 - code)
+R_unit / 2 + code Ron0, with R_unit / 7 more below code 16, so one LSB is 1.34% of R(16)
+once the switches are counted. The current goes as R to the power -1.50 at tt and 27 C,
+which makes each step about 2% of the output.
+
+Production trim:
+
+1. Set code 16, and measure IOUT0 at 27 C and 3.3 V.
+2. ``rosterbias.trim.pick_code(reading)`` inverts the model's current against code in
+   the resistance domain, with the step and exponent of the model fit at tt
+   (``rosterbias/trim_design.py``, written by ``tools/trim_design.py``). It refuses a
+   reading that is not a positive finite current, and a reading whose target lies more
+   than half an LSB beyond code 0 or code 31.
+3. Blow the code into the fuse register.
+
+The codes that it picks are simulated on transistors at every corner by the trim bench,
+and with 30 mismatch seeds at tt in CI and at ss_cold and ff_hot by ``make
+trim-mismatch`` (doc/crossings.rst).
+
+Model
+-----
+
+``rosterbias/model.py`` gives the output current against code, temperature and supply,
+and the output noise against frequency:
+
+- R(code, T, VDD) = R_unit(T) N(code) + code Ron0(T, VDD), with R_unit(T) = R_unit (1 +
+  tc1 dT + tc2 dT^2) and Ron0(T, VDD) = Ron0 (1 + ron_tc dT)(1 + ron_vc (VDD - 3.3 V))
+- I_branch = I_ref (R / R_ref)^-alpha(T) (T / T_ref)^(beta + beta2 ln(T / T_ref)), with
+  alpha(T) = alpha0 + alpha1 dT
+- IOUT = m I_branch (1 + lambda_s (VDD - 3.3 V))
+- S_I(f) = S_white + K_flicker / f
+
+The model bench fits it at each corner from block sweeps on the drawn leaves: rtrim
+alone at codes 3, 13, 19 and 29 at -40, 27 and 125 C and three supplies; the core on
+rtrim at codes 4, 12, 20 and 28 at the same temperatures; code 20 at 2.7, 3.3 and 3.6
+V for the supply; and a .noise run of IOUT0 at code 16 from 1 Hz to 100 kHz. It then
+simulates the whole macro at codes 0, 8, 16, 24 and 31, at -40, 0, 85 and 125 C and at
+2.7 and 3.6 V, none of which a fit used, and compares every output with the model.
+
+@PARAMETERS@
+
+Records too long for CI come from the model: ``make model-records`` writes every code at
+every 5 C from -40 to 125 C and at 2.7, 3.3 and 3.6 V, and the noise spectrum from
+1 Hz to 1 MHz, for each corner under build/model/, and says so in each file.
+
+Curves
+------
+
+@CURVES@
+
+Integration notes
+-----------------
+
+- The trim pins are static. A pin left open is not allowed, because the buffers are
+  plain CMOS inverters.
+- Supply ramps from 1 us to 1 ms are signed off at every corner and at both ends of
+  the temperature range; the start-up releases at most once a ramp. A core that starts
+  from its own leakage on a slow ramp at 125 C may release none, which leaves no start
+  current behind either.
+- Each output must see its next stage between 0.3 V and VDD - 0.8 V. The benches load
+  every output with a replica NMOS diode of two core units, and the compliance bench
+  sweeps one output at a time while the others sit on their replicas.
+- What is still schematic: the output mirror and the routes between the blocks, whose
+  capacitances are estimates (60 fF on PG and PC, 30 fF on KICK and RTOP, 40 fF at each
+  output). The core, rtrim and the start-up are drawn and simulated from their extracted
+  netlists with wiring capacitance only.
+- The untrimmed current spreads from -25% to +38% of 10 uA over process, rppd and
+  temperature (doc/crossings.rst), so a part must be trimmed before its accuracy rows
+  hold.
