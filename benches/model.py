@@ -24,9 +24,9 @@ GRID_SUPPLIES = [2.7, 3.6]
 
 # WINDOWS
 # The core starts in the first window. A code step settles with a time constant of about
-# 2 us at -40 C, so the average over the last 3 us of a window reads within 0.005%.
-FIRST_WINDOW = 30e-6
-WINDOW = 15e-6
+# 2 us at -40 C, so the average over the last 3 us of a window reads within 0.03%.
+FIRST_WINDOW = 25e-6
+WINDOW = 12e-6
 AVERAGE = 3e-6
 
 # NOISE

@@ -103,7 +103,114 @@ V for the supply; and a .noise run of IOUT0 at code 16 from 1 Hz to 100 kHz. It 
 simulates the whole macro at codes 0, 8, 16, 24 and 31, at -40, 0, 85 and 125 C and at
 2.7 and 3.6 V, none of which a fit used, and compares every output with the model.
 
-@PARAMETERS@
+The fitted parameters at each corner, from ``make model-records`` on the tree that
+CI ran (the same bench and netlists as CI's model runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - r_unit
+     - ohm
+     - 455
+     - 413
+     - 497
+     - rtrim sweep: one strip, contacts included, at 27 C
+   * - r_tc1
+     - 1/K
+     - 8.38e-05
+     - 7.507e-05
+     - 9.092e-05
+     - rtrim sweep: linear term of the strip over -40, 27 and 125 C
+   * - r_tc2
+     - 1/K^2
+     - 3.686e-07
+     - 3.661e-07
+     - 3.691e-07
+     - rtrim sweep: square term of the strip over -40, 27 and 125 C
+   * - ron
+     - ohm
+     - 1.751
+     - 1.86
+     - 1.635
+     - rtrim sweep: bit 0 switch on-resistance at 27 C and 3.3 V
+   * - ron_tc
+     - 1/K
+     - 0.003493
+     - 0.003507
+     - 0.003525
+     - rtrim sweep: switch on-resistance against temperature
+   * - ron_vc
+     - 1/V
+     - -0.1839
+     - -0.1862
+     - -0.1864
+     - rtrim sweep: switch on-resistance against supply
+   * - i_ref
+     - A
+     - 4.857e-06
+     - 5.749e-06
+     - 4.167e-06
+     - core sweep: branch current at r_ref and 27 C
+   * - r_ref
+     - ohm
+     - 1.686e+04
+     - 1.531e+04
+     - 1.841e+04
+     - R(16) of the fitted rtrim at 27 C and 3.3 V
+   * - alpha0
+     - 1
+     - 1.498
+     - 1.523
+     - 1.472
+     - core sweep: current exponent against R at 27 C
+   * - alpha1
+     - 1/K
+     - -8.41e-05
+     - -2.731e-05
+     - -0.0001318
+     - core sweep: change of the exponent with temperature
+   * - beta
+     - 1
+     - 0.7308
+     - 0.7271
+     - 0.736
+     - core sweep: current exponent against absolute temperature at 27 C
+   * - beta2
+     - 1
+     - 0.4867
+     - 0.5108
+     - 0.4633
+     - core sweep: change of that exponent with the log of absolute temperature
+   * - mirror_ratio
+     - 1
+     - 2.0001
+     - 2
+     - 2.0001
+     - core sweep: IOUT0 over the branch current through rtrim at 3.3 V
+   * - supply_coefficient
+     - 1/V
+     - 0.0004161
+     - 0.0002946
+     - 0.0006466
+     - supply sweep: relative change of IOUT0 against VDD
+   * - noise_white
+     - A^2/Hz
+     - 2.162e-23
+     - 2.141e-23
+     - 2.251e-23
+     - noise sweep: white floor of IOUT0
+   * - noise_flicker
+     - A^2
+     - 2.349e-19
+     - 2.558e-19
+     - 2.342e-19
+     - noise sweep: flicker coefficient of IOUT0, density times frequency
 
 Records too long for CI come from the model: ``make model-records`` writes every code at
 every 5 C from -40 to 125 C and at 2.7, 3.3 and 3.6 V, and the noise spectrum from
@@ -112,7 +219,43 @@ every 5 C from -40 to 125 C and at 2.7, 3.3 and 3.6 V, and the noise spectrum fr
 Curves
 ------
 
-@CURVES@
+.. figure:: iout_code.png
+
+   IOUT0 against code at 3.6 V and -40, 0, 85 and 125 C at the three corners. Lines are
+   the model, points the transistors of the model bench's comparison grid (drawn leaves,
+   schematic mirror).
+
+.. figure:: temperature.png
+
+   Trimmed IOUT0 and the replica's gm against temperature, each corner trimmed at 27 C
+   and 3.3 V and run at its own supply. Points are the gm bench on transistors, lines
+   the model at the trimmed code.
+
+.. figure:: startup_tt.png
+
+   Start-up at tt and 27 C on a 1 us ramp, with the core, rtrim and the start-up
+   extracted (``tools/plot_startup.py``).
+
+.. figure:: noise.png
+
+   Output current noise of IOUT0 at code 16. Lines are the model, points the .noise run
+   of the model bench at each corner's temperature and supply.
+
+.. figure:: layout_core.png
+
+   core, 167.5 x 56.6 um
+
+.. figure:: layout_rtrim.png
+
+   rtrim, 175.1 x 54.8 um
+
+.. figure:: layout_startup.png
+
+   start-up, 100.7 x 22.1 um
+
+``make datasheet-plots`` runs the model bench and the gm bench at the three corners and
+redraws the first four (``tools/plot_datasheet.py`` and ``tools/plot_startup.py``);
+``tools/plot_layout.py`` draws the layouts from build/gds.
 
 Integration notes
 -----------------

@@ -39,6 +39,14 @@ the failing decks, and the ones that stand are:
 With these, every run of `signoff run` completes. The edge remains numerically
 delicate, so a change to the start-up should be followed by a whole run.
 
+The lengthened rtrim strip (see "Untrimmed current at ff with rppd bcs, 125 C") moved
+the edge again: in the next whole run the 1 ms ramp of the core's own configuration
+stopped at tt and at ss_cold, both at -40 C (time 496 us at tt). Every startup and
+release deck of that run (24 decks) was then rerun with one option changed. A step limit
+of 100 ns and method=trap each passed the tt deck alone; abstol=1e-13 passed it but
+stopped four other decks; reltol=1e-5 passed all 24, for about 6% more CPU time than
+the decks took before. Every configuration now runs with reltol=1e-5.
+
 Noise operating point landed nowhere
 ------------------------------------
 
@@ -244,7 +252,19 @@ The model bench changes code and supply inside one transient a temperature, rath
 than starting the core again for every point. A step from code 0 to code 8 at tt and
 -40 C settled with a time constant of about 2 us: the 3 us average that ends 15 us
 after the step reads 0.004% under the final value, and one that ends 10 us after
-the step reads 0.05% under it. The bench keeps 15 us windows.
+the step reads 0.05% under it. With reltol=1e-5 (see "Release edge stops the
+transient solver") the bench took 5.6 minutes a corner, so its windows are now 12 us
+long, which reads within 0.03%, and the first one, in which the core starts, 25 us.
+
+Layout scripts started together
+-------------------------------
+
+Two planted faults rebuild the start-up layout, and signoff built them at the same time.
+One build stopped on FileNotFoundError for /tmp/bondpad_code_pre.py: the kit's PCell
+library writes each module, preprocessed, into the temporary folder at import and
+removes it after, so the second import removed the first one's file. layout/kit.py now
+points the temporary folder of each run at a folder of its own before the import, and
+four layout scripts started together then all completed.
 
 Mismatch samples run at one corner a call
 -----------------------------------------

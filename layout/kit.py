@@ -1,4 +1,6 @@
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -9,6 +11,13 @@ KLAYOUT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs
 sys.path += [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
 
 import klayout.db as klayout  # noqa: E402
+
+# The kit's PCell library writes each module, preprocessed, into the temporary folder and
+# removes it after import, so two layout scripts started together removed each other's
+# file. Each run imports it from a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="rosterbias-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -18,22 +18,22 @@ def pwl_of(sources, name):
 
 def test_window_ends():
     _, ends = model_bench.schedule_sources([(0, 2.7), (8, 2.7), (8, 3.6)])
-    assert ends == pytest.approx([30e-6, 45e-6, 60e-6])
+    assert ends == pytest.approx([25e-6, 37e-6, 49e-6])
 
 
 def test_bits_follow_the_codes():
-    # code 5 (bits 0 and 2), then code 8 (bit 3) from 30 us
+    # code 5 (bits 0 and 2), then code 8 (bit 3) from 25 us
     sources, _ = model_bench.schedule_sources([(5, 3.3), (8, 3.3)])
-    assert pwl_of(sources, "VB0") == pytest.approx([0, 1, 30e-6, 1, 30.001e-6, 0])
-    assert pwl_of(sources, "VB2") == pytest.approx([0, 1, 30e-6, 1, 30.001e-6, 0])
-    assert pwl_of(sources, "VB3") == pytest.approx([0, 0, 30e-6, 0, 30.001e-6, 1])
+    assert pwl_of(sources, "VB0") == pytest.approx([0, 1, 25e-6, 1, 25.001e-6, 0])
+    assert pwl_of(sources, "VB2") == pytest.approx([0, 1, 25e-6, 1, 25.001e-6, 0])
+    assert pwl_of(sources, "VB3") == pytest.approx([0, 0, 25e-6, 0, 25.001e-6, 1])
     assert pwl_of(sources, "VB1") == pytest.approx([0, 0])
     assert pwl_of(sources, "VB4") == pytest.approx([0, 0])
 
 
 def test_supply_steps_between_windows():
     sources, _ = model_bench.schedule_sources([(16, 2.7), (16, 3.6)])
-    assert pwl_of(sources, "VSUP") == pytest.approx([0, 0, 1e-6, 2.7, 30e-6, 2.7, 31e-6, 3.6])
+    assert pwl_of(sources, "VSUP") == pytest.approx([0, 0, 1e-6, 2.7, 25e-6, 2.7, 26e-6, 3.6])
 
 
 def test_bit_one_follows_the_supply():

@@ -59,15 +59,19 @@ def main():
     parser = argparse.ArgumentParser(description="model records at each corner, from the model bench's fit")
     parser.add_argument("--out", default=str(ROOT / "build" / "model"))
     parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--runs", help="read the model runs of a signoff run (for example build/signoff/"
+                        "rosterbias/spec/model) instead of running the bench")
     arguments = parser.parse_args()
 
     for corner in arguments.corners:
         # FIT AT THE CORNER
-        subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner], cwd=ROOT, check=True)
+        runs = Path(arguments.runs) if arguments.runs else RUNS
+        if not arguments.runs:
+            subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner], cwd=ROOT, check=True)
         folder = Path(arguments.out) / corner
         folder.mkdir(parents=True, exist_ok=True)
         for name in KEPT:
-            shutil.copy(RUNS / corner / name, folder / name)
+            shutil.copy(runs / corner / name, folder / name)
         log = (folder / "command.log").read_text()
         fitted = model.from_printed(log)
 
