@@ -23,8 +23,9 @@ GRID_TEMPS = [-40, 0, 85, 125]
 GRID_SUPPLIES = [2.7, 3.6]
 
 # WINDOWS
-# The core starts in the first window. A code step settles with a time constant of about
-# 2 us at -40 C, so the average over the last 3 us of a window reads within 0.03%.
+# The core starts in the first window. A step of eight codes or of the supply settles with a
+# time constant of about 2 us, so the average over the last 3 us of a window reads within
+# 0.05% of what 40 us windows read.
 FIRST_WINDOW = 25e-6
 WINDOW = 12e-6
 AVERAGE = 3e-6
@@ -121,7 +122,10 @@ def core_sweep(env):
         "XMIRROR vdd pg pc o0 o1 o2 o3 mirror",
         "XROUTES 0 pg pc kick rtop routes",
     ])
-    windows = [(code, 3.3) for code in CORE_CODES] + [(SUPPLY_CODE, vdd) for vdd in SUPPLY_STEPS]
+    # small steps only: up the codes, then the supply steps at code 20, then the top code
+    windows = [(code, 3.3) for code in CORE_CODES if code <= SUPPLY_CODE]
+    windows += [(SUPPLY_CODE, vdd) for vdd in SUPPLY_STEPS]
+    windows += [(code, 3.3) for code in CORE_CODES if code > SUPPLY_CODE]
     currents = windowed_run(env, "model_core", "core sweep", wiring, windows, CORE_TEMPS, ["vrt", "vm0"])
 
     core, supply = [], []
@@ -162,7 +166,10 @@ def noise_sweep(env):
 
 def grid_run(env):
     wiring = "XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias"
-    windows = [(code, vdd) for vdd in GRID_SUPPLIES for code in GRID_CODES]
+    # up the codes at the low supply and down them at the high one, so that no window
+    # follows a large step
+    low, high = GRID_SUPPLIES
+    windows = [(code, low) for code in GRID_CODES] + [(code, high) for code in reversed(GRID_CODES)]
     currents = windowed_run(env, "model_grid", "comparison grid", wiring, windows, GRID_TEMPS,
                             ["vm0", "vm1", "vm2", "vm3"])
     return [(code, temp, vdd, currents[temp, index])

@@ -253,8 +253,13 @@ than starting the core again for every point. A step from code 0 to code 8 at tt
 -40 C settled with a time constant of about 2 us: the 3 us average that ends 15 us
 after the step reads 0.004% under the final value, and one that ends 10 us after
 the step reads 0.05% under it. With reltol=1e-5 (see "Release edge stops the
-transient solver") the bench took 5.6 minutes a corner, so its windows are now 12 us
-long, which reads within 0.03%, and the first one, in which the core starts, 25 us.
+transient solver") the bench took 5.6 minutes a corner, so its windows were cut to
+12 us, and the first one, in which the core starts, to 25 us. The grid then read code 0
+at 3.6 V up to 0.16% high at tt, because that window followed code 31 at 2.7 V, a step
+of half the current and of the supply at once, which settles more slowly. The grid now
+runs up the codes at 2.7 V and down them at 3.6 V, and the core sweep takes its supply
+steps between neighbouring codes. At tt, -40 and 125 C, every grid point of 12 us
+windows then read within 0.05% of the same point with 40 us windows.
 
 Layout scripts started together
 -------------------------------
