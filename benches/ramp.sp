@@ -20,7 +20,7 @@ XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
 
 .include next_stages.inc
 
-.option method=gear reltol=1e-5
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vm0) i(vm1) i(vm2) i(vm3) i(vsup)

@@ -20,6 +20,10 @@ XROUTES 0 pg pc kick rtop routes
 XCORE vdd 0 pg pc kick rtop core
 ITEST rtop 0 pwl(0 0 20u 0 420u 4u)
 
+* The slow ramps release the start-up at a low supply, an edge that stopped the solver
+* at reltol=1e-4 (doc/notes.rst), so these runs take a tighter tolerance.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save v(xstart.pwu) v(vdd)

@@ -35,6 +35,10 @@ IKAT 0 kick_start {ikat}
 
 .include next_stages.inc
 
+* The slow ramps release the start-up at a low supply, an edge that stopped the solver
+* at reltol=1e-4 (doc/notes.rst), so these runs take a tighter tolerance.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save i(vcore) i(vkick) i(vpg) v(sup) v(vdd) v(xstart.pwd)

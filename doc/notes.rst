@@ -45,7 +45,10 @@ stopped at tt and at ss_cold, both at -40 C (time 496 us at tt). Every startup a
 release deck of that run (24 decks) was then rerun with one option changed. A step limit
 of 100 ns and method=trap each passed the tt deck alone; abstol=1e-13 passed it but
 stopped four other decks; reltol=1e-5 passed all 24, for about 6% more CPU time than
-the decks took before. Every configuration now runs with reltol=1e-5.
+the decks took before. A whole run with reltol=1e-5 in every configuration passed, but
+its models configuration alone took 18.6 minutes of spec runs, against 11 before, most
+of it in the 30 mismatch seeds of the trim bench. The startup and release decks now set
+reltol=1e-5 themselves, and the configurations keep reltol=1e-4.
 
 Noise operating point landed nowhere
 ------------------------------------

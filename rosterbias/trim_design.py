@@ -2,7 +2,7 @@
 # (signoff sim signoff/rosterbias.toml model --corner tt). Do not edit; run `make trim-design` again.
 
 # current exponent against R at 27 C and 3.3 V
-ALPHA = 1.49734
+ALPHA = 1.49735
 
 # R_lsb over R(16), switches included
 LSB_FRACTION = 0.01338723
