@@ -5,9 +5,9 @@ Before the corners count as closed, each block's shortest bench ran once at the
 crossings of the specification's ranges that CI does not reach. The runs used the
 configurations in ``crossings/``, with the core, rtrim and the start-up extracted from
 their layouts as in CI. Each command runs every corner of its configuration. The
-figures below come from the runs on the tree with the 3.25 um rtrim strip, the commit
-that adds the Python model; the first runs, on the 3.2 um strip, are kept under "The
-case that missed".
+figures below come from the runs on commit a022df1, with the 3.25 um rtrim strip and
+reltol=1e-4 in every deck (the startup and release decks have set 1e-5 since). The
+first runs, on the 3.2 um strip, are kept under "The case that missed".
 
 Corners
 -------

@@ -58,7 +58,189 @@ Operating conditions
 Figures
 -------
 
-@FIGURES@
+Every figure below comes from the ``.ci/run`` of commit f820dc2 on a clean clone (CI in
+the Run column), from its ``signoff run signoff/rosterbias.toml``, unless the Run column
+names another run. Where a corner is named, the value is the worst over tt (3.3 V, 27 C),
+ss_cold (ss, rppd bcs, 2.7 V, -40 C) and ff_hot (ff, rppd wcs, 3.6 V, 125 C). In the
+Source column, drawn means the core, rtrim and the start-up simulated from the netlists
+that Magic extracted from their layouts (capacitance only), with the schematic mirror and
+estimated loads on the routes between the blocks; signoff's table marks such a row "met
+on the schematic", because the mirror has no layout. Model means ``rosterbias/model.py``
+as the model bench fitted it in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 18 12 10
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+     - Source
+     - Run
+   * - Output current after trim at 27 C and 3.3 V (``iout_trimmed``)
+     - 10 uA within 3%
+     - 1.00%
+     - tt, code 18 (0.17% at ss_cold, code 9; 0.60% at ff_hot, code 25)
+     - drawn
+     - CI
+   * - The same, 30 fixed mismatch seeds (``iout_trimmed_mismatch``)
+     - 3%
+     - 1.44%
+     - tt, seed 16
+     - drawn
+     - CI
+   * - The same, 30 seeds at ss_cold and at ff_hot
+     - 3%
+     - 1.58%, 1.63%
+     - ss_cold seed 11, ff_hot seed 10
+     - drawn
+     - ``make trim-mismatch`` (doc/crossings.rst)
+   * - Replica gm over -40 to 125 C against 27 C, trimmed (``gm_drift``, stretch ``gm_drift_stretch``)
+     - 10% (stretch 5%)
+     - 3.97%
+     - ff_hot (3.87% tt, 3.75% ss_cold)
+     - drawn
+     - CI
+   * - Output change over 2.7 to 3.6 V, mid code (``line``)
+     - 2%
+     - 0.107%
+     - ff_hot
+     - drawn
+     - CI
+   * - Start-up to 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (``startup_time``)
+     - 20 us
+     - 6.88 us
+     - ss_cold, 125 C
+     - drawn
+     - CI
+   * - Start current left after release (``startup_residual``)
+     - 10 nA
+     - 0.219 nA
+     - ff_hot, 125 C
+     - drawn
+     - CI
+   * - Output change for 0.3 V to VDD - 0.8 V at 2.7 V (``compliance``)
+     - 1%
+     - 0.0041%
+     - ff_hot
+     - drawn
+     - CI
+   * - Supply current less the four outputs (``supply_current``)
+     - 35 uA
+     - 9.70 uA
+     - tt
+     - drawn
+     - CI
+   * - Output noise at 1 kHz (``noise_stretch``, stretch)
+     - 20 pA/rtHz
+     - 15.3 pA/rtHz
+     - ss_cold (14.8 tt, 14.9 ff_hot)
+     - drawn, .noise
+     - CI
+   * - The same from the model
+     -
+     - 16.6 pA/rtHz
+     - ss_cold (16.0 tt and ff_hot)
+     - model
+     - CI
+   * - Untrimmed output after a 1 us ramp, mid code, tt (``function_tt``)
+     - 5%
+     - 3.00% (9.70 uA)
+     - tt
+     - drawn
+     - CI
+   * - Untrimmed output after a 1 us ramp, mid code (``function``)
+     - 40%
+     - 4.36%
+     - ff_hot
+     - drawn
+     - CI
+   * - The same at the crossings of process, rppd, temperature and supply
+     - 40%
+     - 37.9%
+     - ff with rppd bcs, 125 C, 3.6 V
+     - drawn
+     - ``make crossings`` (doc/crossings.rst)
+   * - Core ripple over the last 50 us of the 1 ms ramp (``release_stability``)
+     - 1%
+     - 4.1e-6 %
+     - ss_cold, 125 C
+     - drawn
+     - CI
+   * - Least and greatest trim step at tt (own rows ``trim_step_min``, ``trim_step_max``)
+     - about 2% (1.5 to 2.6%)
+     - 1.60 to 2.57%
+     - tt
+     - drawn
+     - CI
+   * - Trim span below and above code 16 at tt (own rows ``trim_span_down``, ``trim_span_up``)
+     - about 30% (at least 25% and 30%)
+     - -25.1%, +40.3%
+     - tt
+     - drawn
+     - CI
+   * - Least step at every corner (own row ``trim_monotonic``)
+     - at least 1%
+     - 1.56%
+     - ff_hot
+     - drawn
+     - CI
+   * - Model against transistors on output current (``model_agreement``)
+     - 2%
+     - 0.74%
+     - ff_hot (0.67% tt, 0.61% ss_cold)
+     - model and drawn
+     - CI
+   * - Output error against code, every 5 C and three supplies
+     -
+     - records
+     - each corner
+     - model
+     - ``make model-records``
+   * - Output noise from 1 Hz to 1 MHz
+     -
+     - records
+     - each corner
+     - model
+     - ``make model-records``
+   * - Release trip, core branch current (own row ``release_threshold``)
+     - 0.1 to 1.85 uA
+     - 0.385 to 1.296 uA
+     - ss_cold -40 C to ff_hot -40 C
+     - drawn core and start-up, forced branch current
+     - CI
+   * - Compliance at code 31, 125 C, 2.7 V (own row ``compliance_trimmed_hot``)
+     - 1%
+     - 0.0030%
+     - tt
+     - drawn
+     - CI
+   * - Line at codes 0 and 31 (own row ``line_code_ends``)
+     - 2%
+     - 0.150%
+     - ff_hot, code 31
+     - drawn
+     - CI
+   * - Least saturation margin of any core or mirror device (own row ``saturation_margin``)
+     - at least 50 mV
+     - 59.7 mV, M1
+     - ss_cold, -40 C, 2.7 V
+     - drawn
+     - CI
+   * - PWD falls a supply ramp (own row ``release_count``)
+     - at most 1
+     - 1
+     - every corner
+     - drawn
+     - CI
+
+Each drawn block also passed its own configuration in the same run, with zero DRC errors
+in the kit's deck, an LVS match and one row on the extracted block alone: core
+``startup_time`` 6.89 us (ss_cold, 125 C), rtrim ``iout_trimmed`` 1.00% (tt), and start-up
+``startup_residual`` 0.219 nA (ff_hot, 125 C). The six planted faults of the models configuration
+(doubled trim step, inverted trim sign, rtrim bits swapped, start-up path cut, caught
+twice, and one mirror unit off) and the start-up's layout fault were all caught.
 
 Trim
 ----
@@ -103,8 +285,8 @@ V for the supply; and a .noise run of IOUT0 at code 16 from 1 Hz to 100 kHz. It 
 simulates the whole macro at codes 0, 8, 16, 24 and 31, at -40, 0, 85 and 125 C and at
 2.7 and 3.6 V, none of which a fit used, and compares every output with the model.
 
-The fitted parameters at each corner, from ``make model-records`` on the tree that
-CI ran (the same bench and netlists as CI's model runs):
+The fitted parameters at each corner, as the model bench printed them in the CI run
+named under Figures:
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +336,7 @@ CI ran (the same bench and netlists as CI's model runs):
    * - i_ref
      - A
      - 4.857e-06
-     - 5.749e-06
+     - 5.748e-06
      - 4.167e-06
      - core sweep: branch current at r_ref and 27 C
    * - r_ref
@@ -165,39 +347,39 @@ CI ran (the same bench and netlists as CI's model runs):
      - R(16) of the fitted rtrim at 27 C and 3.3 V
    * - alpha0
      - 1
-     - 1.498
+     - 1.497
      - 1.523
      - 1.472
      - core sweep: current exponent against R at 27 C
    * - alpha1
      - 1/K
-     - -8.41e-05
-     - -2.731e-05
-     - -0.0001318
+     - -8.538e-05
+     - -2.813e-05
+     - -0.0001334
      - core sweep: change of the exponent with temperature
    * - beta
      - 1
-     - 0.7308
-     - 0.7271
-     - 0.736
+     - 0.7307
+     - 0.727
+     - 0.7359
      - core sweep: current exponent against absolute temperature at 27 C
    * - beta2
      - 1
-     - 0.4867
-     - 0.5108
-     - 0.4633
+     - 0.4865
+     - 0.5107
+     - 0.4631
      - core sweep: change of that exponent with the log of absolute temperature
    * - mirror_ratio
      - 1
-     - 2.0001
+     - 1.9999
      - 2
-     - 2.0001
+     - 1.9999
      - core sweep: IOUT0 over the branch current through rtrim at 3.3 V
    * - supply_coefficient
      - 1/V
-     - 0.0004161
-     - 0.0002946
-     - 0.0006466
+     - 0.0006376
+     - 0.0004166
+     - 0.001012
      - supply sweep: relative change of IOUT0 against VDD
    * - noise_white
      - A^2/Hz
@@ -253,9 +435,11 @@ Curves
 
    start-up, 100.7 x 22.1 um
 
-``make datasheet-plots`` runs the model bench and the gm bench at the three corners and
-redraws the first four (``tools/plot_datasheet.py`` and ``tools/plot_startup.py``);
-``tools/plot_layout.py`` draws the layouts from build/gds.
+The first four were drawn from the model and gm runs of the CI run named under Figures
+(``tools/model_records.py --runs build/signoff/rosterbias/spec/model``, the gm logs beside
+them, then ``tools/plot_datasheet.py`` and ``tools/plot_startup.py``). ``make
+datasheet-plots`` runs the model bench and the gm bench at the three corners itself and
+redraws them, and ``tools/plot_layout.py`` draws the layouts from build/gds.
 
 Integration notes
 -----------------

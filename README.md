@@ -34,37 +34,38 @@ start-up.
 ## Results
 
 The core, rtrim and the start-up are drawn (see Layout below). Every figure of the tables
-comes from the `signoff run signoff/rosterbias.toml` that `.ci/run` makes on this tree (its
-table is build/signoff/rosterbias/spec/table.md; the whole of `.ci/run` took 18 minutes on
-8 cores). In that run those three
-leaves are the netlists that Magic extracted from their layouts, with wiring capacitance;
-the mirror and the routes between the blocks are schematic with estimated wire loads. The
-Source column says which: "drawn leaves, mirror schematic" means extracted core, rtrim and
-start-up with the schematic mirror, and signoff's own table marks such a row "met on the
-schematic", because its bench holds a block with no layout. The worst value over the
-corners tt (3.3 V, 27 C), ss_cold (ss, rppd bcs, 2.7 V, -40 C) and ff_hot (ff, rppd wcs,
-3.6 V, 125 C) is given.
+comes from the `signoff run signoff/rosterbias.toml` that `.ci/run` made on commit f820dc2
+on a clean clone (its table is build/signoff/rosterbias/spec/table.md; the whole of
+`.ci/run` took 22 minutes on 8 cores, and every configuration ended in SIGNOFF PASS). In
+that run those three leaves are the netlists that Magic extracted from their layouts, with
+wiring capacitance; the mirror and the routes between the blocks are schematic with
+estimated wire loads. The Source column says which: "drawn leaves, mirror schematic" means
+extracted core, rtrim and start-up with the schematic mirror, and signoff's own table marks
+such a row "met on the schematic", because its bench holds a block with no layout. The
+worst value over the corners tt (3.3 V, 27 C), ss_cold (ss, rppd bcs, 2.7 V, -40 C) and
+ff_hot (ff, rppd wcs, 3.6 V, 125 C) is given. The datasheet, doc/datasheet.rst, lists every
+figure with its corner, source and run, the model's parameters and the main curves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output error after a 1 us ramp, mid code, tt (function_tt) | 5% | 0.92% | tt | drawn leaves, mirror schematic |
-| Output error after a 1 us ramp, mid code, untrimmed (function) | 40% | 6.6% | ff_hot | drawn leaves, mirror schematic |
-| Output error at the code the production trim picks (iout_trimmed) | 3% | 0.92% | tt, trimmed at 27 C, 3.3 V | drawn leaves, mirror schematic |
-| The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.36% | tt, seed 13 | drawn leaves, mirror schematic |
-| Output change over 2.7 to 3.6 V (line) | 2% | 0.10% | ff_hot | drawn leaves, mirror schematic |
-| Output change for 0.3 V to VDD - 0.8 V at 2.7 V (compliance) | 1% | 0.0039% | ff_hot | drawn leaves, mirror schematic |
-| Supply current less the four outputs (supply_current) | 35 uA | 9.9 uA | tt | drawn leaves, mirror schematic |
+| Output error after a 1 us ramp, mid code, tt (function_tt) | 5% | 3.00% | tt | drawn leaves, mirror schematic |
+| Output error after a 1 us ramp, mid code, untrimmed (function) | 40% | 4.4% | ff_hot | drawn leaves, mirror schematic |
+| Output error at the code the production trim picks (iout_trimmed) | 3% | 1.00% | tt, trimmed at 27 C, 3.3 V | drawn leaves, mirror schematic |
+| The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.44% | tt, seed 16 | drawn leaves, mirror schematic |
+| Output change over 2.7 to 3.6 V (line) | 2% | 0.11% | ff_hot | drawn leaves, mirror schematic |
+| Output change for 0.3 V to VDD - 0.8 V at 2.7 V (compliance) | 1% | 0.0041% | ff_hot | drawn leaves, mirror schematic |
+| Supply current less the four outputs (supply_current) | 35 uA | 9.7 uA | tt | drawn leaves, mirror schematic |
 | Replica gm drift over -40 to 125 C at the trimmed code (gm_drift) | 10% | 4.0% | ff_hot | drawn leaves, mirror schematic |
 | Core at 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (startup_time) | 20 us | 6.9 us | ss_cold, 125 C | drawn leaves, mirror schematic |
 | Start current left after release, KICK and PG paths (startup_residual) | 10 nA | 0.22 nA | ff_hot, 125 C | drawn leaves, mirror schematic |
 | Core ripple over the last 50 us of the 1 ms ramp run (release_stability) | 1% | 4e-6 % | ss_cold, 125 C | drawn leaves, mirror schematic |
-| Output noise at 1 kHz, from .noise (noise_stretch, stretch) | 20 pA/rtHz | 15.6 pA/rtHz | ss_cold | drawn leaves, mirror schematic |
+| Output noise at 1 kHz, from .noise (noise_stretch, stretch) | 20 pA/rtHz | 15.3 pA/rtHz | ss_cold | drawn leaves, mirror schematic |
 | gm drift, stretch goal (gm_drift_stretch) | 5% | 4.0% | ff_hot | drawn leaves, mirror schematic |
-| Python model against transistors (model_agreement) | 2% | not built | | |
+| Python model against transistors on output current (model_agreement) | 2% | 0.74% | ff_hot | model, fitted in the same run on the drawn leaves and the schematic mirror |
 
 Each drawn leaf also has a configuration of its own, in which that leaf alone is extracted
 and the other blocks are schematic. In the same CI run, core.toml gave startup_time 6.9 us
-(ss_cold, 125 C), rtrim.toml iout_trimmed 0.92% (tt) and startup.toml startup_residual
+(ss_cold, 125 C), rtrim.toml iout_trimmed 1.00% (tt) and startup.toml startup_residual
 0.22 nA (ff_hot, 125 C), each with zero DRC errors and an LVS match, and each ended in
 SIGNOFF PASS.
 
@@ -73,28 +74,27 @@ doc/design_review.rst), from the same run:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Core branch current that releases the start-up (release_threshold) | 0.1 to 1.85 uA | 0.38 to 1.30 uA | ss_cold, -40 C | drawn core and start-up |
-| Compliance at code 31, 125 C, 2.7 V (compliance_trimmed_hot) | 1% | 0.0032% | ss_cold | drawn leaves, mirror schematic |
+| Core branch current that releases the start-up (release_threshold) | 0.1 to 1.85 uA | 0.385 to 1.296 uA | ss_cold and ff_hot, -40 C | drawn core and start-up |
+| Compliance at code 31, 125 C, 2.7 V (compliance_trimmed_hot) | 1% | 0.0030% | tt | drawn leaves, mirror schematic |
 | Line at codes 0 and 31 (line_code_ends) | 2% | 0.15% | ff_hot, code 31 | drawn leaves, mirror schematic |
-| Least step between neighbouring codes, tt (trim_step_min) | at least 1.5% | 1.61% | tt | drawn leaves, mirror schematic |
-| Greatest step between neighbouring codes, tt (trim_step_max) | 2.6% | 2.58% | tt | drawn leaves, mirror schematic |
+| Least step between neighbouring codes, tt (trim_step_min) | at least 1.5% | 1.60% | tt | drawn leaves, mirror schematic |
+| Greatest step between neighbouring codes, tt (trim_step_max) | 2.6% | 2.57% | tt | drawn leaves, mirror schematic |
 | Least step at every corner (trim_monotonic) | at least 1% | 1.56% | ff_hot | drawn leaves, mirror schematic |
 | IOUT0 at code 0 below code 16, tt (trim_span_down) | at least 25% | 25.1% | tt | drawn leaves, mirror schematic |
-| IOUT0 at code 31 above code 16, tt (trim_span_up) | at least 30% | 40.4% | tt | drawn leaves, mirror schematic |
-| Least Vds less vdss of any core or mirror device at the trimmed code, -40 and 125 C, 2.7 and 3.6 V (saturation_margin) | at least 50 mV | 60 mV, M1 | ss_cold, -40 C, 2.7 V | drawn leaves, mirror schematic |
+| IOUT0 at code 31 above code 16, tt (trim_span_up) | at least 30% | 40.3% | tt | drawn leaves, mirror schematic |
+| Least Vds less vdss of any core or mirror device at the trimmed code, -40 and 125 C, 2.7 and 3.6 V (saturation_margin) | at least 50 mV | 59.7 mV, M1 | ss_cold, -40 C, 2.7 V | drawn leaves, mirror schematic |
 | PWD falls a supply ramp (release_count) | at most 1 | 1 | every corner | drawn leaves, mirror schematic |
 
-The five planted faults of the configuration were all caught in that run.
+The six planted faults of the configuration were all caught in that run. One of them
+turns off one main unit of IOUT0's mirror: row function_tt catches it, and the model
+bench run on the faulty copy at tt fitted a mirror ratio of 1.001 against 2.000.
 
 The runs outside CI, at the crossings of the ranges and with mismatch at ss_cold and
-ff_hot, are recorded in doc/crossings.rst. One crossing misses: the untrimmed mid-code
-output at ff with rppd bcs and 125 C is 40.9% high against the 40% of row function; it
-stands in `signoff/pending`. With mismatch, the trimmed error was at most 1.35% (seed 11)
-at ss_cold and 1.62% (seed 23) at ff_hot. Every open item stands in `signoff/pending`, and
-today's verdict of the models configuration is SIGNOFF OPEN, because the Python model is
-not built yet.
-
-![Start-up at tt](doc/startup_tt.png)
+ff_hot, are recorded in doc/crossings.rst. The untrimmed mid-code output reaches 37.9%
+above 10 uA at ff with rppd bcs, 125 C, against the 40% of row function, and with mismatch
+the trimmed error was at most 1.58% (seed 11) at ss_cold and 1.63% (seed 10) at ff_hot.
+`signoff/pending` holds only the second-order temperature-coefficient trim, which is
+later work.
 
 ## Pins
 
@@ -111,7 +111,7 @@ the resistance domain, with R(code) = R_base + (31 - code) R_lsb and an excess o
 seventh of a unit below code 16 (bit 4 is drawn as eight units in series with a seventh
 of a unit more). The step, the excess and the current exponent come from the model fit at
 tt: `tools/trim_design.py` runs the model bench at tt and writes them into
-`rosterbias/trim_design.py` (R_lsb 1.339% of R(16), excess 0.385%, exponent -1.498).
+`rosterbias/trim_design.py` (R_lsb 1.339% of R(16), excess 0.385%, exponent -1.497).
 The datasheet, doc/datasheet.rst, gives the production procedure and the integration
 notes.
 
