@@ -169,15 +169,16 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
        itself at codes 4, 12, 20 and 28, which the comparison never uses. alpha
        carries a temperature term, and the temperature law a term in log T (see
        doc/notes.rst, "Model: one temperature exponent").
-     - row ``model_agreement`` at the three corners; ``tests/test_model.py``
+     - row ``model_agreement`` at the three corners (0.67% tt, 0.61% ss_cold, 0.74%
+       ff_hot in the CI run of commit f820dc2); ``tests/test_model.py``
    * - R16
      - The model's fit and its comparison share temperatures.
      - moderate
      - The comparison grid runs at -40, 0, 85 and 125 C, so 0 and 85 C lie between
        the fit's -40, 27 and 125 C, at codes 0, 8, 16, 24 and 31 and at 2.7 and
        3.6 V, none of which a fit uses.
-     - row ``model_agreement``; the grid points print as ``grid_c*_ua`` beside the
-       model's ``grid_c*_model_ua``
+     - row ``model_agreement`` (same run); the grid points print as ``grid_c*_ua``
+       beside the model's ``grid_c*_model_ua``
    * - R17
      - Benches that wire the blocks themselves would lose the route estimates, and
        the release bench kept its own copy of the PMOS string.
