@@ -20,8 +20,8 @@ XROUTES 0 pg pc kick rtop routes
 XCORE vdd 0 pg pc kick rtop core
 ITEST rtop 0 pwl(0 0 20u 0 420u 4u)
 
-* The slow ramps release the start-up at a low supply, an edge that stopped the solver
-* at reltol=1e-4 (doc/notes.rst), so these runs take a tighter tolerance.
+* The release edge stopped the solver at reltol=1e-4 in the startup bench's slow ramps
+* (doc/notes.rst). This bench crosses the same edge, so it takes the same tolerance.
 .option reltol=1e-5
 
 .control

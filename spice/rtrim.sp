@@ -3,9 +3,9 @@
 * RESISTOR CHAIN
 * Every strip is the same 2 um x 3.25 um unit, R_unit = 455 ohm at tt 27 C, so that the
 * layout can interdigitate them. The 3.25 um length sets the untrimmed mid code 3% under
-* 10 uA at tt, so that fast MOS with low rppd at 125 C stays inside 40% untrimmed. The trim segments sit at the VSS end, where the switches get
-* the most gate drive; the base sits above them up to RTOP. R(16) = 37 R_unit + 16 Ron0, so
-* R_lsb is 1.35% of R(16).
+* 10 uA at tt, so that fast MOS with low rppd at 125 C stays inside 40% untrimmed. The trim
+* segments sit at the VSS end, where the switches get the most gate drive; the base sits
+* above them up to RTOP. R(16) = 37 R_unit + 16 Ron0, so R_lsb is 1.35% of R(16).
 
 * bit 0: half a unit
 XRbit0_1 tap1 VSS VSS rppd w=2u l=3.25u b=0 ; 2 units in parallel: bit 0

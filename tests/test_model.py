@@ -7,7 +7,7 @@ from rosterbias.model import FitError, Model
 
 TRUE = Model(r_unit=449.0, r_tc1=9e-5, r_tc2=4e-7, ron=1.7, ron_tc=3.5e-3, ron_vc=-0.18,
              i_ref=5.0e-6, r_ref=37 * 449.0 + 16 * 1.7, alpha0=1.5, alpha1=-1.5e-4, beta=0.75, beta2=0.5,
-             mirror_ratio=1.95, supply_coefficient=1e-3, noise_white=2e-23, noise_flicker=2.5e-19)
+             mirror_ratio=2.0, supply_coefficient=1e-3, noise_white=2e-23, noise_flicker=2.5e-19)
 
 # Hand values: no temperature or switch terms, alpha 1.5, m = 2 and i_ref = 5 uA at R(16).
 PLAIN = Model(r_unit=449.0, r_tc1=0.0, r_tc2=0.0, ron=0.0, ron_tc=0.0, ron_vc=0.0,
@@ -113,9 +113,9 @@ def test_fit_tells_a_doubled_exponent():
 
 
 def test_fit_tells_a_halved_mirror():
-    halved = Model(**{**TRUE.parameters(), "mirror_ratio": 0.975})
+    halved = Model(**{**TRUE.parameters(), "mirror_ratio": 1.0})
     rtrim = model.fit_rtrim(rtrim_points())
-    assert model.fit_core(rtrim, core_points(halved))["mirror_ratio"] == pytest.approx(0.975, rel=1e-9)
+    assert model.fit_core(rtrim, core_points(halved))["mirror_ratio"] == pytest.approx(1.0, rel=1e-9)
 
 
 def test_fit_tells_the_sign_of_the_supply_term():
