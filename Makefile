@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := core rtrim startup
 PYTHON ?= python3
 
-.PHONY: all tables plots gds rules test pytest signoff crossings trim-mismatch trim-design model-records datasheet-plots clean
+.PHONY: all tables plots gds rules test pytest signoff crossings trim-mismatch rtrim-netlist trim-design model-records datasheet-plots clean
 
 # MAIN JOB
 all:
@@ -14,6 +14,10 @@ tables:
 	$(PYTHON) tools/gmid.py --out tables
 
 plots: datasheet-plots
+
+# rtrim's netlist, typed out by its design tool.
+rtrim-netlist:
+	$(PYTHON) tools/rtrim_units.py netlist
 
 # The trim module's parameters, from the model fit at tt.
 trim-design: gds
@@ -43,6 +47,8 @@ crossings:
 	signoff sim crossings/crossings.toml release
 	signoff sim crossings/crossings.toml trim
 	signoff sim crossings/crossings.toml margin
+	signoff sim crossings/crossings.toml gm
+	signoff sim crossings/crossings.toml tc
 
 # signoff runs the samples at one corner a call, in one run folder, so each corner is run
 # and its three worst seeds printed before the next call reuses the folder.

@@ -32,7 +32,10 @@ RT2 t2s t2 1k
 RT3 t3s t3 1k
 RT4 t4s t4 1k
 
-XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
+.param tc=4
+.include tc_pins.inc
+
+XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias
 
 .include next_stages.inc
 

@@ -8,6 +8,7 @@
 
 .param vdd=2.7
 .param code=16
+.param tc=4
 
 * SUPPLY
 VSUP sup 0 pwl(0 0 1u {vdd})
@@ -15,6 +16,7 @@ RSUP sup vdd 1                  ; source impedance
 CSUP vdd 0 1n                   ; supply decoupling
 
 .include trim_pins.inc
+.include tc_pins.inc
 
 * LOAD VOLTAGE
 * Nine levels from 0.3 V to VDD - 0.8 V. Level 0 holds to 50 us and level k from
@@ -35,7 +37,7 @@ VLOAD load 0 pwl(0 0.3 40u 0.3
 * The output named by swept runs to the load source through 1 ohm, and the others stay on
 * their next stages. The control block sweeps each output in turn in a run of its own.
 .param swept=0
-XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
+XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias
 VM0 o0 n0 0
 VM1 o1 n1 0
 VM2 o2 n2 0

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rosterbias import bench, measure, trim
+from rosterbias import bench, measure
 
 TEMPERATURES = [-40, 0, 27, 85, 125]
 
@@ -11,10 +11,9 @@ TEMPERATURES = [-40, 0, 27, 85, 125]
 def main():
     env = bench.environment()
 
-    # PRODUCTION TRIM AT 27 C
-    readings = bench.room_trim(env)
-    chosen = trim.pick_code(readings[1], trim.DESIGN)
-    print(f"trim_code = {chosen}")
+    # PRODUCTION TRIM
+    codes, readings = bench.production_trim(env)
+    bench.print_trim(codes, readings)
 
     # REPLICA GM OVER TEMPERATURE
     # The replica of IOUT0 is two core units, XR0A and XR0B of next_stages.inc.
@@ -32,7 +31,7 @@ def main():
         ]
     control.insert(0, "save i(vm0)")
     deck = bench.top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"],
-                          "\n".join(control), code=chosen)
+                          "\n".join(control), code=codes.value_code, tc=codes.tc_code)
     log = bench.run_ngspice(deck, env["SIGNOFF_DIR"], "gm_sweep")
     gms = bench.figures(log, [f"gm{index}" for index in range(len(TEMPERATURES))])
     currents = bench.figures(log, [f"iout{index}" for index in range(len(TEMPERATURES))])

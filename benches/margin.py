@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rosterbias import bench, trim
+from rosterbias import bench
 
 CONDITIONS = [(-40, 2.7), (-40, 3.6), (125, 2.7), (125, 3.6)]
 INSTANCES = {"core": "xdut.xcore", "mirror": "xdut.xmirror"}
@@ -12,10 +12,9 @@ INSTANCES = {"core": "xdut.xcore", "mirror": "xdut.xmirror"}
 def main():
     env = bench.environment()
 
-    # PRODUCTION TRIM AT 27 C
-    readings = bench.room_trim(env)
-    chosen = trim.pick_code(readings[1], trim.DESIGN)
-    print(f"trim_code = {chosen}")
+    # PRODUCTION TRIM
+    codes, readings = bench.production_trim(env)
+    bench.print_trim(codes, readings)
 
     # DEVICES IN USE
     devices = []
@@ -35,7 +34,7 @@ def main():
             control += [f"let margin = abs({vector}[vds]) - {vector}[vdss]",
                         f'echo "margin{index}_{number} = $&margin"']
     deck = bench.top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"],
-                          "\n".join(control), code=chosen)
+                          "\n".join(control), code=codes.value_code, tc=codes.tc_code)
     log = bench.run_ngspice(deck, env["SIGNOFF_DIR"], "margin")
 
     # LEAST MARGIN A DEVICE

@@ -8,6 +8,7 @@
 
 .param vdd=3.3
 .param code=16
+.param tc=4
 
 * SUPPLY
 VSUP sup 0 dc {vdd} ac 1
@@ -15,8 +16,9 @@ RSUP sup vdd 1                  ; source impedance
 CSUP vdd 0 1n                   ; supply decoupling
 
 .include trim_pins.inc
+.include tc_pins.inc
 
-XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 rosterbias
+XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias
 
 .include next_stages.inc
 

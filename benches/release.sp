@@ -11,7 +11,7 @@ RSUP sup vdd 1                  ; source impedance
 CSUP vdd 0 1n                   ; supply decoupling
 
 XSTART vdd 0 pg pc kick startup
-XROUTES 0 pg pc kick rtop routes
+XROUTES vdd 0 pg pc kick rtop routes
 
 * CORE WITH ITS BRANCH CURRENT FORCED
 * The trim resistor is replaced by ITEST, which climbs from 0 to 4 uA between 20 us and

@@ -1,8 +1,8 @@
 * RUNNING STATE
 * The operating point can land in the dead state. These starting values steer it to
 * the running one, and the floor below catches a miss.
-.nodeset v(xdut.pg)={vdd-0.83} v(xdut.pc)={vdd-1.22} v(xdut.kick)=1.12 v(xdut.rtop)=0.08
-+ v(xdut.xcore.gn)=0.73 v(xdut.xcore.y1)=0.30 v(xdut.xcore.y2)=0.39
+.nodeset v(xdut.pg)={vdd-0.83} v(xdut.pc)={vdd-1.22} v(xdut.kick)=1.08 v(rsense)=0.14
++ v(xdut.xcore.gn)=0.80 v(xdut.xcore.y1)=0.34 v(xdut.xcore.y2)=0.40
 + v(xdut.xcore.x3)={vdd-0.27} v(xdut.xcore.x4)={vdd-0.27}
 + v(xdut.xmirror.x0)={vdd-0.27} v(xdut.xmirror.x1)={vdd-0.27}
 + v(xdut.xmirror.x2)={vdd-0.27} v(xdut.xmirror.x3)={vdd-0.27}

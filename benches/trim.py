@@ -3,27 +3,22 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rosterbias import bench, measure, trim
+from rosterbias import bench, measure
 
-CODES = [15, 16, 17]
 TARGET = 10e-6
 
 
 def main():
     env = bench.environment()
 
-    # READINGS AROUND THE MID CODE
-    readings = bench.room_trim(env, CODES)
-    for code, reading in zip(CODES, readings):
-        print(f"iout0_code{code}_ua = {reading * 1e6:.6g}")
-
     # PRODUCTION TRIM
-    chosen = trim.pick_code(readings[1], trim.DESIGN)
-    print(f"trim_code = {chosen}")
+    codes, readings = bench.production_trim(env)
+    bench.print_trim(codes, readings)
 
-    # ALL OUTPUTS AT THE CHOSEN CODE
+    # ALL OUTPUTS AT THE CHOSEN CODES
     deck = bench.top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 3.3,
-                          "option temp=27\n" + bench.settled_outputs("trimmed"), code=chosen)
+                          "option temp=27\n" + bench.settled_outputs("trimmed"),
+                          code=codes.value_code, tc=codes.tc_code)
     log = bench.run_ngspice(deck, env["SIGNOFF_DIR"], "trim_check")
     outputs = bench.figures(log, [f"trimmed_iout{output}" for output in range(4)])
     error = measure.worst_error_pct(outputs, TARGET)
@@ -32,8 +27,10 @@ def main():
 
     # DESIGN-REVIEW CHECKS
     # The output must rise from code 15 to 16 to 17, and the core must run.
-    rising = readings[0] < readings[1] < readings[2]
-    running = min(readings + outputs) > bench.OUTPUT_FLOOR
+    room = readings["room"]
+    rising = room[15, 4][0] < room[16, 4][0] < room[17, 4][0]
+    currents = [current for current, _ in room.values()]
+    running = min(currents + outputs) > bench.OUTPUT_FLOOR
     print(f"code_rising = {int(rising)}")
     if not (rising and running):
         error = 1000

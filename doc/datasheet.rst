@@ -34,6 +34,14 @@ Pins
      - input
      - static CMOS levels at VDD, TRIM4 is the MSB; code 16 is the mid code, and a
        higher code gives more current
+   * - TC2 to TC0
+     - input
+     - static CMOS levels at VDD, TC2 is the MSB; code 4 is the mid code, and a higher
+       code gives gm a more positive slope over temperature
+   * - RSENSE
+     - test
+     - the core resistor's top (RTOP), with no switch in the macro, for the chip's
+       analog test bus at production test; 200 fF and test-bus leakage at most
 
 Operating conditions
 --------------------
@@ -245,45 +253,100 @@ twice, and one mirror unit off) and the start-up's layout fault were all caught.
 Trim
 ----
 
-The trim segment sits at the VSS end of the core resistor. Every strip is the same
-2 x 3.25 um rppd unit, 455 ohm at tt and 27 C. R(code) = 29.5 R_unit + (31 - code)
-R_unit / 2 + code Ron0, with R_unit / 7 more below code 16, so one LSB is 1.34% of R(16)
-once the switches are counted. The current goes as R to the power -1.50 at tt and 27 C,
-which makes each step about 2% of the output.
+The core resistor rtrim runs from RTOP to VSS in three parts: the TC groups, a fixed part
+and the value segment. It is made of three kinds of rppd strip, whose slopes differ
+because a strip's two contact heads (-950 ppm/K) carry a share 70 / (70 + 260 l) of it
+whatever its width, against +170 ppm/K for the body:
 
-Production trim:
+.. list-table::
+   :header-rows: 1
 
-1. Set code 16, and measure IOUT0 at 27 C and 3.3 V.
-2. ``rosterbias.trim.pick_code(reading)`` inverts the model's current against code in
-   the resistance domain, with the step and exponent of the model fit at tt
-   (``rosterbias/trim_design.py``, written by ``tools/trim_design.py``). It refuses a
-   reading that is not a positive finite current, and a reading whose target lies more
-   than half an LSB beyond code 0 or code 31.
-3. Blow the code into the fuse register.
+   * - Strip
+     - Size (um)
+     - R at tt, 27 C
+     - Slope (-40 to 125 C)
+     - Use
+   * - short
+     - 0.5 x 0.52
+     - 404 ohm
+     - -210 ppm/K
+     - TC groups, 8 in series against one long strip
+   * - long
+     - 2 x 24.745
+     - 3233 ohm
+     - +170 ppm/K
+     - TC groups
+   * - value unit
+     - 2 x 2.925 in series with 0.63 x 0.5
+     - 727 ohm
+     - -45 ppm/K
+     - value segment, 2 R_lsb a unit
 
-The codes that it picks are simulated on transistors at every corner by the trim bench,
-and with 30 mismatch seeds at tt in CI and at ss_cold and ff_hot by ``make
-trim-mismatch`` (doc/crossings.rst).
+TC bit b swaps 2^b pairs between two parallel paths, one long strip a pair against eight
+short strips, which are equal at tt and 27 C. Each path has its own NMOS switch of the
+same size, so exactly one path conducts and the switches drop out of the TC step. A 1 on
+TCb turns the short path on, so R's slope falls by about 43 ppm/K for each TC code up and
+gm's slope rises by the same. The TC groups make 80% of R(16), which lets codes 0 to 7
+span more than 120 ppm/K either side of code 4 at every rppd corner. The value segment is
+built from units that carry the centre's slope, so the value code hardly moves the slope
+that the TC code was picked for. R(code) falls by one R_lsb, XXLSB% of R(16), for each
+value code up, with a seventh of a unit more below code 16, and the current goes as R to
+the power -XXALPHA at tt and 27 C, which makes each value step about 2% of the output.
+
+The core's M2 sits in an isolated p-well whose body is its source, so the devices' own
+share of gm's slope is about -45 ppm/K at every process corner, and a resistor slope of
+about -35 ppm/K from 27 to 125 C (the design centre) holds the replica's gm over
+temperature.
+
+Production trim, with two insertions:
+
+1. At 27 C and 3.3 V, set value code 16 and read IOUT0 at each of the eight TC codes, and
+   V(RSENSE) at TC code 4.
+2. At 125 C and 3.3 V, read IOUT0 and V(RSENSE) at codes 16 and 4.
+3. ``rosterbias.trim.pick_codes(room_currents, room_sense, hot_current, hot_sense,
+   room_temperature, hot_temperature)`` takes the resistor's slope from the change of
+   V(RSENSE) / IOUT0 between the insertions, so the mirror ratio and the devices' own slope
+   drop out, and a kelvin of insertion error costs about 2 ppm/K. It picks the TC code that
+   brings that slope to the design centre, with the TC step at this part's sheet
+   resistance (read from V(RSENSE) / IOUT0 at 27 C), then the value code from the 27 C
+   reading at that TC code, and repeats both until neither moves. The value pick inverts
+   the model's current against code in the resistance domain. The step, exponent, TC step
+   and centre come from the model fit at tt (``rosterbias/trim_design.py``, written by
+   ``tools/trim_design.py``).
+4. It refuses a reading that is not a positive finite number, a value target more than
+   half an LSB beyond code 0 or 31, and a slope that needs a TC code more than half a step
+   beyond 0 or 7. Without a hot reading it picks TC code 4 and says so in its notes.
+5. Blow both codes into the fuse register.
+
+The codes that it picks are simulated on transistors at every corner by the trim and gm
+benches, which run both insertions through the same module, and with 30 mismatch seeds at
+tt in CI and at ss_cold and ff_hot by ``make trim-mismatch`` (doc/crossings.rst).
 
 Model
 -----
 
-``rosterbias/model.py`` gives the output current against code, temperature and supply,
-and the output noise against frequency:
+``rosterbias/model.py`` gives the output current and the replica's gm against value code,
+TC code, temperature and supply, and the output noise against frequency:
 
-- R(code, T, VDD) = R_unit(T) N(code) + code Ron0(T, VDD), with R_unit(T) = R_unit (1 +
-  tc1 dT + tc2 dT^2) and Ron0(T, VDD) = Ron0 (1 + ron_tc dT)(1 + ron_vc (VDD - 3.3 V))
+- R(code, tc, T, VDD) = sheet(T) S(code, tc) + head(T) H(code, tc) + code Ron0(T, VDD) +
+  R_tc(T, VDD), where S counts the body squares and H the contact heads (over width) of
+  every strip in the path, from the drawn sizes. sheet(T) = sheet (1 + sheet_tc1 dT +
+  sheet_tc2 dT^2), head(T) likewise, Ron0(T, VDD) = Ron0 (1 + ron_tc dT)(1 + ron_vc (VDD
+  - 3.3 V)), and R_tc is the three TC switches in the path
 - I_branch = I_ref (R / R_ref)^-alpha(T) (T / T_ref)^(beta + beta2 ln(T / T_ref)), with
   alpha(T) = alpha0 + alpha1 dT
 - IOUT = m I_branch (1 + lambda_s (VDD - 3.3 V))
+- gm = IOUT g_ref (T / T_ref)^(gm_heat + gm_heat2 ln(T / T_ref)) (IOUT / 10 uA)^gm_current
 - S_I(f) = S_white + K_flicker / f
 
 The model bench fits it at each corner from block sweeps on the drawn leaves: rtrim
-alone at codes 3, 13, 19 and 29 at -40, 27 and 125 C and three supplies; the core on
-rtrim at codes 4, 12, 20 and 28 at the same temperatures; code 20 at 2.7, 3.3 and 3.6
-V for the supply; and a .noise run of IOUT0 at code 16 from 1 Hz to 100 kHz. It then
-simulates the whole macro at codes 0, 8, 16, 24 and 31, at -40, 0, 85 and 125 C and at
-2.7 and 3.6 V, none of which a fit used, and compares every output with the model.
+alone at value codes 3, 13, 19 and 29 and TC codes 1, 3 and 6, at -40, 27 and 125 C and
+three supplies; the core on rtrim at codes 4, 12, 20 and 28 at the same temperatures,
+where the replica's gm is read too; code 20 at 2.7, 3.3 and 3.6 V for the supply; and a
+.noise run of IOUT0 at code 16 from 1 Hz to 100 kHz. It then simulates the whole macro at
+value codes 0, 8, 16, 24 and 31 at TC code 4 at -40, 0, 85 and 125 C, and at codes 0, 16
+and 31 at TC codes 0 and 7 at -40 and 125 C, each at 2.7 and 3.6 V, none of which a fit
+used, and compares every output and the replica's gm with the model.
 
 The fitted parameters at each corner, as the model bench printed them in the CI run
 named under Figures:

@@ -5,7 +5,9 @@ The plan was read against the specification before any design work, by reviewers
 who had no part in it. They worked concrete cases through it by hand and reported
 only faults that they could show. A second reading later added three cases (S1 to
 S3). A second round (R11 to R17) ran the first circuit's netlists and read the
-layout and model plan. Every finding below changed the plan or the circuit, and
+layout and model plan. A third round (R18 to R22) read the plan of the
+temperature-coefficient trim against the kit's rppd model and the CI run of the design
+that had no TC trim. Every finding below changed the plan or the circuit, and
 each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
 
 .. list-table::
@@ -195,3 +197,54 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
      - The startup bench counts PWD falls against half the supply on both ramps.
        A core that starts from its own leakage may release none.
      - own row ``release_count`` (at most one release a ramp)
+   * - R18
+     - rppd cannot reach the slope that the plan asked of it. Its most negative unit
+       (0.5 um long) gives -222 ppm/K at tt and -199 ppm/K at rppd wcs, while the
+       devices gave about -240 ppm/K of gm's slope.
+     - serious
+     - The devices' slope was traced to M2's body effect (doc/notes.rst, "Where the
+       devices' temperature slope comes from"). M2 now sits in an isolated p-well with
+       its body on its source, and the 14/6.8 um unit sets the devices' share to
+       about -45 ppm/K at every process corner. The resistor's centre sits there.
+     - ``tools/device_slope.py``; rows ``gm_tc_trimmed`` and ``gm_drift`` (XXGM) and
+       ``tc_range_up`` and ``tc_range_down`` at every corner
+   * - R19
+     - The TC step and range cannot both hold at the rppd corners with steps sized
+       at tt, and a switch sized to a tenth of a step adds 46 ppm/K.
+     - serious
+     - The step is about 44 ppm/K at tt, so three steps give at least 120 ppm/K at
+       rppd wcs. The long units of the TC groups are 2 x 24.7 um (+167 ppm/K), so
+       the groups need 80% of R(16) and not the whole resistor. Both paths of a TC
+       bit carry equal switches, so no TC code adds or removes switch resistance.
+     - rows ``tc_range_up``, ``tc_range_down``, ``tc_monotonic`` and
+       ``tc_step_max`` (XXTC)
+   * - R20
+     - Shorting TC groups moves the 27 C current beyond the value trim, and swapped
+       groups differ at the rppd corners by 1.6 to 2.1% of current.
+     - serious
+     - Each TC bit swaps long units for short units of equal resistance at tt, never
+       shorts them. Production test reads IOUT0 at code 16 at every TC code at 27 C,
+       and the value code comes from the reading at the TC code written.
+     - rows ``tc_swap_low`` and ``tc_swap_high`` at tt, ``iout_trimmed_tc_ends`` at
+       ss_cold and ff_hot, and the value trim's rows at TC codes 0 and 7 (XXSWAP)
+   * - R21
+     - The value code changes the slope that the TC code was picked for, by 38 to
+       53 ppm/K between codes 0 and 31 with long value units.
+     - moderate
+     - Each value unit is a composite of a short-type and a long-type strip in series
+       with the centre's own slope, and the trim module still iterates the two
+       codes on the model's value slope.
+     - rows ``value_slope_shift`` at every corner and ``gm_tc_value_ends`` at forced
+       value codes 0 and 31 (XXVALUE)
+   * - R22
+     - Two output readings cannot give gm's slope: a kelvin of insertion error reads
+       as 16 ppm/K, and the devices' own slope enters with the wrong sign.
+     - serious
+     - RTOP comes out as the test pin RSENSE, and the resistor's slope is the change
+       of V(RSENSE) / IOUT0 between the insertions. The insertion temperatures are
+       inputs of the procedure.
+     - ``tests/test_trim.py``: ``test_insertion_error_moves_the_tc_code_by_one_at_most``
+       and ``test_device_slope_leaves_the_tc_code``; the trim and gm benches run the
+       two-insertion procedure on transistors at every corner; fault
+       ``doubled_tc_step``
+

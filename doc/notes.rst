@@ -133,6 +133,14 @@ from M1 to M1C at about 5 mV per kohm hot and 3 mV per kohm cold:
 The PMOS string stays at 80 kohm, where M4 keeps 72 mV at ss_cold and M4C 104 mV
 at ff_hot. No device needed the triode exception.
 
+With the 14/6.8 um pair of the TC trim, M1's Vgs and vdss both rose, and the window
+moved again. The NMOS cascodes became 28/1.6 um with four fingers (the 7 um fingers
+line up with M1's), whose lower Vgs and vdss widen the sum of the M1 and M1C margins
+from 147 to 160 mV. The NMOS string is now 6 x 18.4 um (58 kohm), which shares that
+window as 79 mV for M2 at ss_cold and -40 C and 76 mV for M1C at ff_hot and 125 C.
+The PMOS string is 8 x 19.7 um (83 kohm), which evens M3 and M4 when cold against M4C
+when hot at 72 and 73 mV.
+
 Release bench on the real core
 ------------------------------
 
@@ -281,3 +289,93 @@ Mismatch samples run at one corner a call
 the 30 seeds at ss_cold only, and a second call at ff_hot reused the run folder, so
 the first corner's per-seed logs were gone. ``make trim-mismatch`` now calls each
 corner in turn and prints its three worst seeds before the next call.
+
+Where the devices' temperature slope comes from
+-----------------------------------------------
+
+At the trimmed code the replica's gm fell by -325 ppm/K from -40 to 125 C at every
+corner. The strip (2 x 3.25 um) gives +95 ppm/K of it, so about -230 ppm/K was the
+devices'. rppd cannot cancel that alone: its most negative unit (0.5 um long, where the
+contact heads carry 35% of the resistance) gives -220 ppm/K at tt and -196 ppm/K at rppd
+wcs, and the TC trim's range must fit inside the rppd span on top of the centre.
+
+We measured the NMOS pair's own slope with ``tools/device_slope.py``: M1 as a diode fed
+by an ideal current, K repeated M1 units as M2 over a resistor with no temperature
+coefficient, the loop's operating point found by a DC sweep of the feed at each
+temperature. The replica runs at the core's density, so M1's gm stands for it. The
+runs (tt unless named, slope as the straight line from -40 to 125 C over gm at 27 C):
+
+=====================  ======  =====  =====  ========  ========
+Unit W/L (um), K       Body    gm/ID  alpha  Slope     R (kohm)
+=====================  ======  =====  =====  ========  ========
+20/4.8, 4 (the old)    VSS     10.2   1.51   -210      16.4
+14/6.8, 4              VSS     7.7    1.58   -252      21.2
+10/9.6, 4              VSS     5.9    1.63   -288      27.7
+6/16, 4                VSS     3.8    1.71   -337      42.4
+60/1.6, 4              VSS     20.6   1.20   -172      8.9
+120/0.8, 4             VSS     26.6   1.06   -297      7.6
+20/4.8, 2              VSS     10.2   1.54   -231      9.1
+20/4.8, 8              VSS     10.2   1.47   -177      22.3
+20/4.8, 4              source  10.2   1.50   +19       21.7
+16/6, 4                source  8.6    1.54   -21       25.4
+14/6.8, 4              source  7.7    1.57   -45       28.0
+12/8, 4                source  6.8    1.59   -74       31.6
+10/9.6, 4              source  5.9    1.62   -108      36.4
+=====================  ======  =====  =====  ========  ========
+
+Neither inversion level nor K moves the slope far. The textbook limits (gm R = ln K / n
+in weak inversion, 2 (1 - 1/sqrt K) / n in strong inversion) keep the slope factor n,
+and n grows with temperature as the surface potential falls. Stronger inversion made the
+slope worse, not better, in the kit's PSP model, and the weakest long-channel units
+stopped at -172 ppm/K with alpha near 1.2, where the value trim's step and span rows
+cannot both be met. M2's body is the lever: with M2 in an isolated p-well whose body
+is its source, the step between the gates no longer passes through n, and the same
+unit moves from -210 to +19 ppm/K. The inversion level then sets the slope smoothly.
+
+We chose the tied body with a 14/6.8 um unit (95 um^2, as before, so mismatch and
+flicker noise hold). Its pair slope is -45 ppm/K at tt, -47 at ss and -42 at ff, so the
+process corners barely move it and the TC trim only has to follow the resistor. In the
+whole schematic macro with a constant resistor in place of rtrim
+(``tools/device_slope.py --full``, tt) the replica's gm moved by +0.12% at -40 C and
+-0.73% at 125 C, -51 ppm/K, against -229 ppm/K for the old unit with its body on VSS. alpha rises from 1.50 to 1.57,
+which is outside 1.40 to 1.51, so R_lsb is resized to 1.25% of R(16) and the excess to
+0.35%. The unit needs 28 kohm at the mid code in place of 16.8 kohm. The stronger
+inversion raises Vgs by about 80 mV and vdss by about 45 mV at 27 C, and M1's Vgs now
+falls by only 32 mV from -40 to 125 C against 78 mV before, so the cascode strings are
+re-centred with the margin bench.
+
+The resistor's centre then follows from what rppd can give. A TC step of about
+42.5 ppm/K at tt gives 40 ppm/K at rppd wcs, so codes 0 to 7 span seven steps, about
+300 ppm/K, while the difference between the shortest unit and a 2 x 3.25 um unit is only
+307 ppm/K. The TC groups therefore use long units of about 25 um (+168 ppm/K), whose
+difference to the short unit is 388 ppm/K, and even so they take 80% of R(16). The value
+segment, 19% of R(16) at the mid code, is built from composite units with the centre's
+own slope, so the value code does not move the slope that the TC code was picked for.
+
+Operating point of the extracted rtrim
+--------------------------------------
+
+The TC bench and the model bench's rtrim sweep run rtrim alone from .op. On the extracted
+rtrim the first operating point converged after gmin stepping, but the one at 27 C that
+followed an operating point at -40 C never finished (a 5 minute run was stopped, and the
+model bench's sweep ran 17 minutes before it was stopped). The schematic, where the same
+deck took 15 s, never showed it. ngspice first reported a singular matrix at a node inside
+the off path of a TC bit, which hangs from the common node through up to 32 strips and
+ends at an open switch. ``.option rshunt=1e12`` in those two decks, a 1 Tohm shunt on every
+node (3.6 pA at most), made the TC bench on the extracted rtrim complete in 14 s with the
+same figures as the schematic to the fourth digit. The whole-macro benches start from a
+transient operating point and did not need it.
+
+Sign-off time with the TC trim
+------------------------------
+
+The first whole ``signoff run signoff/rosterbias.toml`` with the TC trim on the drawn
+leaves took 42 minutes for its rows alone on 8 cores, against 22 minutes for the whole CI
+before. Summed over runs, the trim bench took 99 CPU minutes (30 mismatch seeds and the
+forced TC codes), the codes bench 47 (its 520 us transient takes 3 to 5 minutes on the
+extracted rtrim, at six forced TC cases besides the three corners), the model bench 40,
+the gm bench 40 and the margin bench 38. Every trim, gm and margin run now reads both
+production insertions, a 175 us and a 40 us transient. The extracted rtrim holds 1198
+capacitors, 852 of them under 0.1 fF, against a few hundred before, and every transient
+of the macro carries them. A step limit of 1 us in place of 200 ns left the insertion
+runs as slow, so the solver is held by its error control, not by the limit.

@@ -11,14 +11,16 @@ import kit  # noqa: E402
 # The unit counts and lengths must match the rppd strings of the core netlist, which LVS reads.
 PSTRING_UNITS = 8           # PG to PC
 NSTRING_UNITS = 6           # KICK to GN
-PSTRING_LENGTH = 19.2       # um, one unit
-NSTRING_LENGTH = 19.2
+PSTRING_LENGTH = 19.7       # um, one unit
+NSTRING_LENGTH = 18.4
 STRING_WIDTH = 0.5
 STRING_PITCH = 1.5
 
 # DEVICES
-NMOS = {"w": "20u", "l": "4.8u", "ng": "2"}             # M1, M2
-NMOS_CASCODE = {"w": "20u", "l": "2.4u", "ng": "2"}     # M1C, M2C
+NMOS = {"w": "14u", "l": "6.8u", "ng": "2"}             # M1, M2
+NMOS_CASCODE = {"w": "28u", "l": "1.6u", "ng": "4"}     # M1C, M2C
+NMOS_DUMMY = {"w": "7u", "l": "6.8u", "ng": "1"}        # one finger of each row's unit
+CASCODE_DUMMY = {"w": "7u", "l": "1.6u", "ng": "1"}
 PMOS_HALF = {"w": "24u", "l": "4.8u", "ng": "3"}        # half of M3, M4, M3C, M4C
 
 # LAYERS
@@ -31,10 +33,22 @@ METAL5 = kit.METAL5
 TOPMETAL1 = kit.TOPMETAL1
 PSD = kit.PSD
 NWELL = kit.NWELL
+NBULAY = kit.NBULAY
 THICKGATEOX = kit.THICKGATEOX
 
 # FLOORPLAN
-NMOS_PITCH = 12.0
+UNIT_GAP = 1.5              # Activ to Activ in a row
+WELL_MARGIN = 0.8           # N+ Activ to a ring's NWell, at least 0.62 in thick oxide (NW.d1)
+RING = 1.4                  # NWell ring side
+RING_TIED = 2.3             # ring side that holds the VDD tie, which NWell encloses by 0.62 (NW.e1)
+BURIED_INSET = 0.4          # nBuLay edge inside the ring, 1.0 um from outside N+ (NBL.e)
+CASCODE_Y = 10.0
+LINK_Y = 9.3
+WELL_TIE_Y = -2.8           # RTOP in the wells, VSS under M1
+WELL_BOTTOM = -4.0
+VDD_TIE_Y = WELL_BOTTOM - RING_TIED + 1.15
+BOTTOM_TIE_Y = -7.5
+STRAP_X = 55.5              # VSS strap joining the tie rows, left of the trunks
 PMOS_PITCH = 17.0
 TRUNK_X = {"GN": 57.0, "KICK": 59.0, "PC": 61.0, "PG": 63.0}
 
@@ -58,8 +72,14 @@ def via(x, y, bottom="Metal1", top="Metal2"):
 
 
 def centres(device, layer):
+    # A one-finger PCell draws its strips twice, so repeats are dropped.
     boxes = [p.bounding_box() for p in device.polygons if (p.layer, p.datatype) == layer]
-    return sorted(((x0 + x1) / 2, x1 - x0) for (x0, _), (x1, _) in boxes)
+    return sorted({(round((x0 + x1) / 2, 4), round(x1 - x0, 4)) for (x0, _), (x1, _) in boxes})
+
+
+def activ_size(device):
+    activ = max((p for p in device.polygons if (p.layer, p.datatype) == kit.ACTIV), key=lambda p: p.area())
+    return activ.bounding_box()[1]
 
 
 def bus(y, xs, start=None, end=None, layer=METAL2):
@@ -71,16 +91,15 @@ def bus(y, xs, start=None, end=None, layer=METAL2):
         via(x, y)
 
 
-def mos_row(device, count, pitch, y, gate_up):
-    """Devices centred on x = 0 with their gates on a poly bar above or below; per device the strip x and the gate x."""
-    activ = max((p for p in device.polygons if (p.layer, p.datatype) == kit.ACTIV), key=lambda p: p.area())
-    width, height = activ.bounding_box()[1]
-    strips = [x for x, _ in centres(device, METAL1)]
-    fingers = [(x - w / 2, x + w / 2) for x, w in centres(device, GATPOLY)]
-    gate_y = y + height + 0.48 if gate_up else y - 0.48
+def mos_row(units, y, gate_up):
+    """Devices as (PCell, centre x) with their gates on a poly bar above or below; per device the strip x and the gate x."""
     columns = []
-    for i in range(count):
-        x = (i - (count - 1) / 2) * pitch - width / 2
+    for device, centre in units:
+        width, height = activ_size(device)
+        strips = [x for x, _ in centres(device, METAL1)]
+        fingers = [(x - w / 2, x + w / 2) for x, w in centres(device, GATPOLY)]
+        gate_y = y + height + 0.48 if gate_up else y - 0.48
+        x = centre - width / 2
         place(device, x, y)
         box(GATPOLY, x + fingers[0][0], gate_y - 0.35, x + fingers[-1][1], gate_y + 0.35)
         for x0, x1 in fingers:
@@ -98,8 +117,9 @@ def gate_bus(columns, gate_y, end):
     active = columns[1:-1]
     box(METAL1, active[0][1][0] - 0.3, gate_y - 0.25, active[-1][1][-1] + 0.3, gate_y + 0.25)
 
+    # Metal2 leaves from the last device only, so that the VSS drops cross row A's gates on Metal2.
     # Vias go over the fingers. One over a strip would sit 0.17 um from the strip's end (M1.b).
-    bus(gate_y, [x for _, gates in active for x in gates], end=end)
+    bus(gate_y, active[-1][1], end=end)
 
 
 def link(lower, upper, y0, y1, indices):
@@ -108,11 +128,36 @@ def link(lower, upper, y0, y1, indices):
             box(METAL1, low[i] - 0.15, y0, up[i] + 0.15, y1)
 
 
+def cascode_link(lower, upper, lower_top, upper_bottom):
+    """Each lower device's middle strip up to the source strips of the cascode above it."""
+    for (low, _), (up, _) in zip(lower[1:-1], upper[1:-1]):
+        middle, sources = low[len(low) // 2], up[1::2]
+        box(METAL1, middle - 0.15, lower_top - 0.1, middle + 0.15, LINK_Y + 0.15)
+        box(METAL1, sources[0] - 0.15, LINK_Y - 0.15, sources[-1] + 0.15, LINK_Y + 0.15)
+        for x in sources:
+            box(METAL1, x - 0.15, LINK_Y - 0.15, x + 0.15, upper_bottom + 0.1)
+
+
 def trunk(net, ys, reach):
     x = TRUNK_X[net]
     box(METAL3, x - 0.25, min(ys + [reach]) - 0.35, x + 0.25, max(ys + [reach]) + 0.35)
     for y in ys:
         via(x, y, "Metal2", "Metal3")
+
+
+def isolated_well(x0, x1, top):
+    """NWell ring on nBuLay round the p-well from (x0, WELL_BOTTOM) to (x1, top), with the VDD tie along its bottom side."""
+    bottom = WELL_BOTTOM - RING_TIED
+    box(NWELL, x0 - RING, bottom, x1 + RING, WELL_BOTTOM)
+    box(NWELL, x0 - RING, top, x1 + RING, top + RING)
+    box(NWELL, x0 - RING, bottom, x0, top + RING)
+    box(NWELL, x1, bottom, x1 + RING, top + RING)
+    box(NBULAY, x0 - RING + BURIED_INSET, bottom + BURIED_INSET, x1 + RING - BURIED_INSET, top + RING - BURIED_INSET)
+    tie_left, tie_right = x0 - RING + 0.75, x1 + RING - 0.75
+    place(kit.pcell("ntap1", w=f"{tie_right - tie_left:.2f}u", l="1u"), tie_left, VDD_TIE_Y - 0.5)
+
+    # RTOP tie
+    place(kit.pcell("ptap1", w=f"{x1 - x0 - 1.4:.2f}u", l="1u"), x0 + 0.7, WELL_TIE_Y - 0.5)
 
 
 def string(x_left, y0, units, length, layer):
@@ -139,42 +184,81 @@ def string(x_left, y0, units, length, layer):
 
 
 # NMOS ROWS
-# Row A holds M2 M2 M1 M2 M2, row B the cascodes above it in the same order, each with a dummy at both ends.
-row_a, gn_y = mos_row(kit.pcell("nmosHV", **NMOS), 7, NMOS_PITCH, 0.0, gate_up=False)
-row_b, kick_y = mos_row(kit.pcell("nmosHV", **NMOS_CASCODE), 7, NMOS_PITCH, 11.0, gate_up=True)
-m2 = [row_a[i] for i in (1, 2, 4, 5)]
-m2c = [row_b[i] for i in (1, 2, 4, 5)]
-edge = row_a[-1][0][-1] + 0.6
-box(THICKGATEOX, -edge, gn_y - 0.7, edge, kick_y + 0.7)
+# Row A holds M2 M2 M1 M2 M2 and row B the cascodes above it in the same order, each with a
+# one-finger dummy at both ends. Each pair of M2 units sits in an isolated p-well of its own,
+# whose body is RTOP; M1 stays on the substrate between the two wells.
+unit = kit.pcell("nmosHV", **NMOS)
+dummy = kit.pcell("nmosHV", **NMOS_DUMMY)
+cascode = kit.pcell("nmosHV", **NMOS_CASCODE)
+cascode_dummy = kit.pcell("nmosHV", **CASCODE_DUMMY)
+unit_width, unit_height = activ_size(unit)
+dummy_width = activ_size(dummy)[0]
+ring_inner = unit_width / 2 + WELL_MARGIN
+well_left = ring_inner + RING
+m2_near = well_left + WELL_MARGIN + unit_width / 2
+m2_far = m2_near + unit_width + UNIT_GAP
+dummy_x = m2_far + (unit_width + dummy_width) / 2 + UNIT_GAP
+well_right = dummy_x + dummy_width / 2 + WELL_MARGIN
+ring_outer = well_right + RING
+cascode_dummy_x = m2_far + (activ_size(cascode)[0] + activ_size(cascode_dummy)[0]) / 2 + UNIT_GAP
+
+active_x = [-m2_far, -m2_near, 0.0, m2_near, m2_far]
+row_a, gn_y = mos_row([(dummy, -dummy_x)] + [(unit, x) for x in active_x] + [(dummy, dummy_x)], 0.0, gate_up=False)
+row_b, kick_y = mos_row([(cascode_dummy, -cascode_dummy_x)] + [(cascode, x) for x in active_x]
+                        + [(cascode_dummy, cascode_dummy_x)], CASCODE_Y, gate_up=True)
+m1, m2 = row_a[3], [row_a[i] for i in (1, 2, 4, 5)]
+m1c, m2c = row_b[3], [row_b[i] for i in (1, 2, 4, 5)]
+top_tie_y = kick_y + 2.32
+
+# isolated wells, with the dummies on RTOP
+isolated_well(-well_right, -well_left, unit_height + 0.7)
+isolated_well(well_left, well_right, unit_height + 0.7)
+for column in (row_a[0], row_a[-1]):
+    tie_dummy(column, 0.3, WELL_TIE_Y)
+
+# ring ties to VDD, up the left side
+box(METAL1, -ring_inner - 1.0, VDD_TIE_Y - 0.25, ring_inner + 1.0, VDD_TIE_Y + 0.25)
+box(METAL1, -53.0, VDD_TIE_Y - 0.25, -ring_outer + 1.0, VDD_TIE_Y + 0.25)
+box(METAL1, -53.0, VDD_TIE_Y - 0.25, -52.2, 28.6)
 
 # substrate ties
-tie = kit.pcell("ptap1", w="88u", l="1u")
-for y in (-3.3, 23.3):
-    place(tie, -44.0, y)
-for x in (-44.0, 43.2):
-    box(METAL1, x, -3.2, x + 0.8, 24.2)
-for column in (row_a[0], row_a[-1]):
-    tie_dummy(column, 0.3, -2.8)
+place(kit.pcell("ptap1", w=f"{2 * ring_inner - 1.4:.2f}u", l="1u"), -ring_inner + 0.7, WELL_TIE_Y - 0.5)
+tie_right = ring_outer + 0.2
+place(kit.pcell("ptap1", w=f"{2 * tie_right:.2f}u", l="1u"), -tie_right, BOTTOM_TIE_Y - 0.5)
+box(METAL1, tie_right - 0.3, BOTTOM_TIE_Y - 0.23, STRAP_X + 0.8, BOTTOM_TIE_Y + 0.23)
+top_right = cascode_dummy_x + 1.5
+place(kit.pcell("ptap1", w=f"{2 * top_right:.2f}u", l="1u"), -top_right, top_tie_y - 0.5)
+box(METAL1, top_right - 0.3, top_tie_y - 0.23, STRAP_X + 0.8, top_tie_y + 0.23)
+box(METAL1, STRAP_X, BOTTOM_TIE_Y - 0.5, STRAP_X + 0.8, top_tie_y + 0.5)
 for column in (row_b[0], row_b[-1]):
-    tie_dummy(column, 20.7, 23.8)
+    tie_dummy(column, CASCODE_Y + unit_height - 0.3, top_tie_y)
+box(THICKGATEOX, -ring_outer - 1.2, BOTTOM_TIE_Y - 1.2, ring_outer + 1.2, top_tie_y + 1.2)
 
 # gates
 gate_bus(row_a, gn_y, TRUNK_X["GN"])
 gate_bus(row_b, kick_y, TRUNK_X["KICK"])
 
 # sources and drains
-link(row_a, row_b, 9.9, 11.1, [1])                                              # Y1, Y2
-bus(2.0, [row_a[3][0][0], row_a[3][0][2], row_a[0][0][2], row_a[-1][0][0]])    # VSS
-bus(5.0, [s[0][i] for s in m2 for i in (0, 2)], start=-47.0)                    # RTOP
-bus(8.0, [s[0][1] for s in m2])                                                 # Y2
-bus(13.5, [s[0][i] for s in m2c for i in (0, 2)], end=TRUNK_X["PC"])
-bus(18.5, [row_b[3][0][0], row_b[3][0][2]], end=TRUNK_X["GN"])
+cascode_link(row_a, row_b, unit_height, CASCODE_Y)                              # Y1, Y2
+bus(1.5, [m1[0][0], m1[0][-1]])                                                  # VSS
+bus(3.5, [s[0][i] for s in m2 for i in (0, 2)] + [row_a[0][0][0], row_a[-1][0][-1]],
+    start=-ring_outer)                                                           # RTOP
+bus(5.5, [s[0][1] for s in m2])                                                  # Y2
+bus(CASCODE_Y + 2.0, [s[0][i] for s in m2c for i in (0, 2, 4)], end=TRUNK_X["PC"])
+bus(CASCODE_Y + 5.0, [m1c[0][i] for i in (0, 2, 4)], end=TRUNK_X["GN"])
+
+# VSS drops from M1's sources
+for x in (m1[0][0], m1[0][-1]):
+    box(METAL2, x - 0.25, BOTTOM_TIE_Y, x + 0.25, 1.5)
+    via(x, WELL_TIE_Y)
+    via(x, BOTTOM_TIE_Y)
 
 # PMOS ROWS
 # Row D holds M3C M4C M4C M3C, row C the loads above it as M3 M4 M4 M3, with the drains joined straight up.
 pmos = kit.pcell("pmosHV", **PMOS_HALF)
-row_d, pc_y = mos_row(pmos, 6, PMOS_PITCH, 31.0, gate_up=False)
-row_c, pg_y = mos_row(pmos, 6, PMOS_PITCH, 40.0, gate_up=True)
+pmos_x = [(i - 2.5) * PMOS_PITCH for i in range(6)]
+row_d, pc_y = mos_row([(pmos, x) for x in pmos_x], 31.0, gate_up=False)
+row_c, pg_y = mos_row([(pmos, x) for x in pmos_x], 40.0, gate_up=True)
 edge = row_c[-1][0][-1] + 0.7
 box(PSD, -edge, pc_y - 0.55, edge, pg_y + 0.55)
 box(THICKGATEOX, -edge - 0.2, pc_y - 0.7, edge + 0.2, pg_y + 0.7)
@@ -209,9 +293,9 @@ bus(46.5, [s[0][i] for s in m4 for i in (1, 3)])                                
 # The PMOS string leaves on Metal2 and the NMOS string on Metal4, so that their routes to the trunks never meet.
 x_pstring = 69.0
 x_nstring = x_pstring + PSTRING_LENGTH + 3.2
-pg_end, pc_end = string(x_pstring, -2.8, PSTRING_UNITS, PSTRING_LENGTH, "Metal2")
-kick_end, gn_end = string(x_nstring, -2.8, NSTRING_UNITS, NSTRING_LENGTH, "Metal4")
-string_top = -2.8 + (max(PSTRING_UNITS, NSTRING_UNITS) + 1) * STRING_PITCH
+pg_end, pc_end = string(x_pstring, BOTTOM_TIE_Y, PSTRING_UNITS, PSTRING_LENGTH, "Metal2")
+kick_end, gn_end = string(x_nstring, BOTTOM_TIE_Y, NSTRING_UNITS, NSTRING_LENGTH, "Metal4")
+string_top = BOTTOM_TIE_Y + (max(PSTRING_UNITS, NSTRING_UNITS) + 1) * STRING_PITCH
 
 # ends to the trunks
 for net, (x, y) in (("PG", pg_end), ("PC", pc_end)):
@@ -222,10 +306,10 @@ for net, (x, y) in (("KICK", kick_end), ("GN", gn_end)):
     via(TRUNK_X[net], y, "Metal3", "Metal4")
 
 # dummies to the substrate ties
-box(METAL1, 43.2, -3.03, x_nstring, -2.57)
+box(METAL1, STRAP_X, BOTTOM_TIE_Y - 0.23, x_nstring, BOTTOM_TIE_Y + 0.23)
 x_tie = x_nstring + NSTRING_LENGTH + 1.9
-place(kit.pcell("ptap1", w="1u", l=f"{(NSTRING_UNITS + 1) * STRING_PITCH + 1:g}u"), x_tie, -3.3)
-box(METAL1, x_tie - 0.6, -3.03, x_tie + 0.5, -2.57)
+place(kit.pcell("ptap1", w="1u", l=f"{(NSTRING_UNITS + 1) * STRING_PITCH + 1:g}u"), x_tie, BOTTOM_TIE_Y - 0.5)
+box(METAL1, x_tie - 0.6, BOTTOM_TIE_Y - 0.23, x_tie + 0.5, BOTTOM_TIE_Y + 0.23)
 
 # PG FILTER
 filter_y = 41.28
@@ -243,17 +327,17 @@ via(52.6, 50.3, "Metal1", "Metal5")
 box(METAL5, 52.25, 49.8, cap_x, 50.8)
 
 # TRUNKS
-trunk("GN", [gn_y, 18.5], gn_end[1])
+trunk("GN", [gn_y, CASCODE_Y + 5.0], gn_end[1])
 trunk("KICK", [kick_y, 33.0], kick_end[1])
-trunk("PC", [13.5, pc_y], pc_end[1])
+trunk("PC", [CASCODE_Y + 2.0, pc_y], pc_end[1])
 trunk("PG", [37.0, pg_y, filter_y - 0.28], pg_end[1])
 
 # PORTS
 kit.label(core, "VDD", METAL1, (0.0, 50.3))
-kit.label(core, "VSS", METAL1, (0.0, -2.8))
+kit.label(core, "VSS", METAL1, (0.0, BOTTOM_TIE_Y))
 kit.label(core, "PG", METAL3, (TRUNK_X["PG"], 45.0))
 kit.label(core, "PC", METAL3, (TRUNK_X["PC"], 25.0))
 kit.label(core, "KICK", METAL3, (TRUNK_X["KICK"], 25.0))
-kit.label(core, "RTOP", METAL2, (-47.0, 5.0))
+kit.label(core, "RTOP", METAL2, (-ring_outer, 3.5))
 
 kit.write(core, "core")

@@ -2,10 +2,25 @@
 # (signoff sim signoff/rosterbias.toml model --corner tt). Do not edit; run `make trim-design` again.
 
 # current exponent against R at 27 C and 3.3 V
-ALPHA = 1.49735
+ALPHA = 1.56548
 
 # R_lsb over R(16), switches included
-LSB_FRACTION = 0.01338723
+LSB_FRACTION = 0.01270152
 
 # R added below the mid code, over R(16)
-EXCESS_FRACTION = 0.00385459
+EXCESS_FRACTION = 0.00364081
+
+# fall of R's 27 to 125 C slope for each TC code up, at value code 16, ppm/K
+TC_STEP_PPMK = 44.182
+
+# change of that step for each unit of sheet ratio (R over its tt value at 27 C), ppm/K
+TC_STEP_SHEET_PPMK = -28.823
+
+# R's 27 to 125 C slope at which the replica's gm holds over temperature, ppm/K
+CENTRE_PPMK = -32.566
+
+# V(RSENSE) / IOUT0 at 27 C and 3.3 V, value code 16 and TC code 4, ohm
+SENSE_OHMS = 14233.51
+
+# change of R's 27 to 125 C slope for each value code up from 16, ppm/K
+VALUE_SLOPE_PPMK = 0.2427

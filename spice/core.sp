@@ -7,40 +7,44 @@ XM4 X4 PG VDD VDD sg13_hv_pmos w=48u l=4.8u ng=6
 XM4C PG PC X4 VDD sg13_hv_pmos w=48u l=4.8u ng=6
 
 * PMOS CASCODE BIAS
-* PC hangs 5 uA x 80 kohm below PG. That leaves every PMOS main device 0.27 V of Vsd
-* against a saturation voltage of 0.17 V, without a bias branch of its own.
-XRP1 PG P1 VSS rppd w=0.5u l=19.2u b=0   ; 8 x 10 kohm
-XRP2 P1 P2 VSS rppd w=0.5u l=19.2u b=0
-XRP3 P2 P3 VSS rppd w=0.5u l=19.2u b=0
-XRP4 P3 P4 VSS rppd w=0.5u l=19.2u b=0
-XRP5 P4 P5 VSS rppd w=0.5u l=19.2u b=0
-XRP6 P5 P6 VSS rppd w=0.5u l=19.2u b=0
-XRP7 P6 P7 VSS rppd w=0.5u l=19.2u b=0
-XRP8 P7 PC VSS rppd w=0.5u l=19.2u b=0
+* PC hangs 5 uA x 83 kohm below PG, without a bias branch of its own. M3 and M4 then
+* keep 72 mV over vdss at ss_cold -40 C and M4C 73 mV at ff_hot 125 C (bench margin).
+XRP1 PG P1 VSS rppd w=0.5u l=19.7u b=0   ; 8 x 10.4 kohm
+XRP2 P1 P2 VSS rppd w=0.5u l=19.7u b=0
+XRP3 P2 P3 VSS rppd w=0.5u l=19.7u b=0
+XRP4 P3 P4 VSS rppd w=0.5u l=19.7u b=0
+XRP5 P4 P5 VSS rppd w=0.5u l=19.7u b=0
+XRP6 P5 P6 VSS rppd w=0.5u l=19.7u b=0
+XRP7 P6 P7 VSS rppd w=0.5u l=19.7u b=0
+XRP8 P7 PC VSS rppd w=0.5u l=19.7u b=0
 
 * NMOS CASCODE BIAS
-* The same trick on the diode side: KICK sits 5 uA x 60 kohm above the main gates,
+* The same trick on the diode side: KICK sits 5 uA x 58 kohm above the main gates,
 * so a current injected at KICK reaches both the cascodes and the main devices.
 * The string is shorter than the PMOS one, because M1C loses its threshold fastest
-* when hot: 60 kohm leaves M1 60 mV at -40 C and M1C 72 mV at 125 C (bench margin).
-XRN1 KICK N1 VSS rppd w=0.5u l=19.2u b=0   ; 6 x 10 kohm
-XRN2 N1 N2 VSS rppd w=0.5u l=19.2u b=0
-XRN3 N2 N3 VSS rppd w=0.5u l=19.2u b=0
-XRN4 N3 N4 VSS rppd w=0.5u l=19.2u b=0
-XRN5 N4 N5 VSS rppd w=0.5u l=19.2u b=0
-XRN6 N5 GN VSS rppd w=0.5u l=19.2u b=0
+* when hot: 58 kohm leaves M2 79 mV at ss_cold -40 C and M1C 76 mV at ff_hot 125 C.
+XRN1 KICK N1 VSS rppd w=0.5u l=18.4u b=0   ; 6 x 9.7 kohm
+XRN2 N1 N2 VSS rppd w=0.5u l=18.4u b=0
+XRN3 N2 N3 VSS rppd w=0.5u l=18.4u b=0
+XRN4 N3 N4 VSS rppd w=0.5u l=18.4u b=0
+XRN5 N4 N5 VSS rppd w=0.5u l=18.4u b=0
+XRN6 N5 GN VSS rppd w=0.5u l=18.4u b=0
 
 * NMOS PAIR, K = 4
-XM1C GN KICK Y1 VSS sg13_hv_nmos w=20u l=2.4u ng=2   ; half length: less Vdsat widens the M1/M1C window
-XM1 Y1 GN VSS VSS sg13_hv_nmos w=20u l=4.8u ng=2     ; 96 um2 unit: 0.25 uA/um, gm/ID 10 in tables/gmid_summary.csv, 1.8% mismatch, low flicker
-XM2CA PC KICK Y2 VSS sg13_hv_nmos w=20u l=2.4u ng=2
-XM2CB PC KICK Y2 VSS sg13_hv_nmos w=20u l=2.4u ng=2
-XM2CC PC KICK Y2 VSS sg13_hv_nmos w=20u l=2.4u ng=2
-XM2CD PC KICK Y2 VSS sg13_hv_nmos w=20u l=2.4u ng=2
-XM2A Y2 GN RTOP VSS sg13_hv_nmos w=20u l=4.8u ng=2   ; four M1 units
-XM2B Y2 GN RTOP VSS sg13_hv_nmos w=20u l=4.8u ng=2
-XM2C Y2 GN RTOP VSS sg13_hv_nmos w=20u l=4.8u ng=2
-XM2D Y2 GN RTOP VSS sg13_hv_nmos w=20u l=4.8u ng=2
+* M2 sits in an isolated p-well (nBuLay under it, an NWell ring round it) whose body is its
+* source RTOP, so the slope factor drops out of gm R. With M2's body on VSS the devices gave
+* -237 ppm/K of gm's slope; tied, the unit below gives -45 ppm/K, which the resistor's centre
+* cancels (doc/notes.rst, tools/device_slope.py).
+XM1C GN KICK Y1 VSS sg13_hv_nmos w=28u l=1.6u ng=4   ; short and wide: less Vgs and vdss widen the M1/M1C window
+XM1 Y1 GN VSS VSS sg13_hv_nmos w=14u l=6.8u ng=2     ; 95 um2 unit at gm/ID 7.7: the inversion level where the tied pair's gm slope is -45 ppm/K
+XM2CA PC KICK Y2 VSS sg13_hv_nmos w=28u l=1.6u ng=4
+XM2CB PC KICK Y2 VSS sg13_hv_nmos w=28u l=1.6u ng=4
+XM2CC PC KICK Y2 VSS sg13_hv_nmos w=28u l=1.6u ng=4
+XM2CD PC KICK Y2 VSS sg13_hv_nmos w=28u l=1.6u ng=4
+XM2A Y2 GN RTOP RTOP sg13_hv_nmos w=14u l=6.8u ng=2  ; four M1 units, body tied to source in the isolated p-well
+XM2B Y2 GN RTOP RTOP sg13_hv_nmos w=14u l=6.8u ng=2
+XM2C Y2 GN RTOP RTOP sg13_hv_nmos w=14u l=6.8u ng=2
+XM2D Y2 GN RTOP RTOP sg13_hv_nmos w=14u l=6.8u ng=2
 
 * PG FILTER
 * The kit's cap_cmim carries a 55 mohm series resistor, whose internal node stopped the

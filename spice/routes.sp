@@ -1,4 +1,4 @@
-.subckt routes VSS PG PC KICK RTOP
+.subckt routes VDD VSS PG PC KICK RTOP
 
 * ROUTES BETWEEN BLOCKS
 * The top is not drawn, so these stay estimates on every run, the drawn leaves included.
@@ -6,4 +6,11 @@ XWPG PG VSS cparasitic c=60f     ; estimate: PG runs to the mirror and the sense
 XWPC PC VSS cparasitic c=60f     ; estimate: PC runs to the mirror and the sense
 XWK KICK VSS cparasitic c=30f    ; estimate: KICK runs to the start-up
 XWR RTOP VSS cparasitic c=30f    ; estimate: RTOP runs to rtrim
+
+* ISOLATED WELLS OF M2
+* Magic extracts no well junctions, so the two isolated p-wells of M2 (RTOP) against their
+* nBuLay and NWell ring (VDD), and the nBuLay against the substrate, come from the kit's
+* isolbox model at the drawn ring size, 44.2 x 15.4 um each.
+XISO1 RTOP VDD VSS isolbox w=44.2u l=15.4u
+XISO2 RTOP VDD VSS isolbox w=44.2u l=15.4u
 .ends routes

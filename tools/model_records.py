@@ -16,7 +16,7 @@ CONFIG = "signoff/rosterbias.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 RUNS = ROOT / "build/signoff/rosterbias.sim.model/spec/model"
 KEPT = ["command.log", "model_noise.log", "header.spice", "cells.spice"]
-GRID_LINE = re.compile(r"^grid_c(\d+)_t(m?\d+)_v(\d+)p(\d+)_ua = (\S+)$")
+GRID_LINE = re.compile(r"^grid_c(\d+)_tc(\d)_t(m?\d+)_v(\d+)p(\d+)_ua = (\S+)$")
 NOISE_LINE = re.compile(r"^noise_([fn])(\d+) = (\S+)$")
 
 TEMPERATURES = range(-40, 130, 5)
@@ -29,8 +29,9 @@ def simulated_grid(log):
     for line in log.splitlines():
         match = GRID_LINE.match(line.strip())
         if match:
-            code, temp, volts, tenths, current = match.groups()
-            points.append((int(code), int(temp.replace("m", "-")), float(f"{volts}.{tenths}"), float(current)))
+            code, tc, temp, volts, tenths, current = match.groups()
+            points.append((int(code), int(tc), int(temp.replace("m", "-")), float(f"{volts}.{tenths}"),
+                           float(current)))
     if not points:
         raise SystemExit("no grid points in the model run")
     return points
@@ -81,14 +82,18 @@ def main():
               [(code, temp, vdd, fitted.output_current(code, temp, vdd) * 1e6,
                 fitted.output_error_pct(code, temp, vdd))
                for code in range(32) for temp in TEMPERATURES for vdd in SUPPLIES])
+        write(folder / "gm_tc.csv", origin + "\ntc,temp_c,gm_us,gm_change_pct",
+              [(tc, temp, fitted.gm(model.MID_CODE, temp, tc=tc) * 1e6,
+                (fitted.gm(model.MID_CODE, temp, tc=tc) / fitted.gm(model.MID_CODE, model.T_REF, tc=tc) - 1) * 100)
+               for tc in range(model.HIGHEST_TC + 1) for temp in TEMPERATURES])
         write(folder / "noise.csv", origin + "\nfrequency_hz,density_pa_per_rthz",
               [(frequency, fitted.noise_density(frequency) * 1e12) for frequency in FREQUENCIES])
 
         # TRANSISTOR POINTS OF THE SAME RUN
         simulated = f"# Simulated by the model bench at {corner} on the drawn leaves and the schematic mirror."
-        write(folder / "grid.csv", simulated + "\ncode,temp_c,vdd_v,iout0_ua,model_ua",
-              [(code, temp, vdd, current, fitted.output_current(code, temp, vdd) * 1e6)
-               for code, temp, vdd, current in simulated_grid(log)])
+        write(folder / "grid.csv", simulated + "\ncode,tc,temp_c,vdd_v,iout0_ua,model_ua",
+              [(code, tc, temp, vdd, current, fitted.output_current(code, temp, vdd, tc) * 1e6)
+               for code, tc, temp, vdd, current in simulated_grid(log)])
         write(folder / "noise_points.csv", simulated + "\nfrequency_hz,density_pa_per_rthz",
               [(frequency, density * 1e12)
                for frequency, density in simulated_noise((folder / "model_noise.log").read_text())])

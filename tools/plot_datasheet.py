@@ -41,7 +41,7 @@ def current_against_code(records, pyplot):
         for temp in GRID_TEMPS:
             line = codes[(codes["temp_c"] == temp) & (codes["vdd_v"] == 3.6)]
             axis.plot(line["code"], line["iout_ua"], color=COLOURS[temp], label=f"{temp} C")
-            points = grid[(grid["temp_c"] == temp) & (grid["vdd_v"] == 3.6)]
+            points = grid[(grid["temp_c"] == temp) & (grid["vdd_v"] == 3.6) & (grid["tc"] == model.MID_TC)]
             axis.plot(points["code"], points["iout0_ua"], "o", color=COLOURS[temp], markersize=4)
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("trim code")
@@ -58,10 +58,10 @@ def against_temperature(records, pyplot):
     temps = numpy.arange(-40, 130, 5)
     for corner, vdd in CORNERS.items():
         log = records / "gm" / corner / "command.log"
-        code = int(printed(log, "trim_code"))
+        code, tc = int(printed(log, "trim_code")), int(printed(log, "tc_code"))
         fitted = model.from_printed((records / "model" / corner / "command.log").read_text())
-        line = currents.plot(temps, [fitted.output_current(code, temp, vdd) * 1e6 for temp in temps],
-                             label=f"{corner}, code {code}")[0]
+        line = currents.plot(temps, [fitted.output_current(code, temp, vdd, tc) * 1e6 for temp in temps],
+                             label=f"{corner}, codes {code} and {tc}")[0]
         iout = [printed(log, f"iout0_{label(temp)}c_ua") for temp in GM_TEMPS]
         currents.plot(GM_TEMPS, iout, "o", color=line.get_color(), markersize=4)
         gm = numpy.array([printed(log, f"gm_{label(temp)}c_us") for temp in GM_TEMPS])
@@ -72,7 +72,34 @@ def against_temperature(records, pyplot):
         axis.set_xlabel("temperature (C)")
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle("Trimmed at 27 C and 3.3 V: model lines, transistor points (gm bench)", fontsize=9)
+    figure.suptitle("Trimmed by the two-insertion procedure: model lines, transistor points (gm bench)",
+                    fontsize=9)
+    figure.tight_layout()
+    return figure
+
+
+def gm_over_tc(records, pyplot):
+    figure, axes = pyplot.subplots(1, 3, figsize=(9.6, 3.4), sharey=True)
+    temps = numpy.arange(-40, 130, 5)
+    for axis, corner in zip(axes, CORNERS):
+        fitted = model.from_printed((records / "model" / corner / "command.log").read_text())
+        for tc in (0, model.MID_TC, model.HIGHEST_TC):
+            room = fitted.gm(model.MID_CODE, model.T_REF, tc=tc)
+            axis.plot(temps, [(fitted.gm(model.MID_CODE, temp, tc=tc) / room - 1) * 100 for temp in temps],
+                      label=f"TC {tc}, code 16")
+        log = records / "gm" / corner / "command.log"
+        code, tc = int(printed(log, "trim_code")), int(printed(log, "tc_code"))
+        gm = numpy.array([printed(log, f"gm_{label(temp)}c_us") for temp in GM_TEMPS])
+        axis.plot(GM_TEMPS, (gm / gm[GM_TEMPS.index(27)] - 1) * 100, "ko-", markersize=4,
+                  label=f"picked: codes {code} and {tc}")
+        axis.axhspan(-1.5, 1.5, color="0.9", zorder=0)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("temperature (C)")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6)
+    axes[0].set_ylabel("replica gm against 27 C (%)")
+    figure.suptitle("gm over temperature: TC codes 0, 4 and 7 from the model, picked codes on transistors",
+                    fontsize=9)
     figure.tight_layout()
     return figure
 
@@ -106,7 +133,7 @@ def main():
 
     records, out = Path(arguments.records), Path(arguments.out)
     for name, plot in [("iout_code", current_against_code), ("temperature", against_temperature),
-                       ("noise", noise)]:
+                       ("gm_tc", gm_over_tc), ("noise", noise)]:
         figure = plot(records, pyplot)
         figure.savefig(out / f"{name}.png", dpi=80)
         pyplot.close(figure)

@@ -22,23 +22,48 @@ LSB_FRACTION = {lsb!r}
 
 # R added below the mid code, over R(16)
 EXCESS_FRACTION = {excess!r}
+
+# fall of R's 27 to 125 C slope for each TC code up, at value code 16, ppm/K
+TC_STEP_PPMK = {step!r}
+
+# change of that step for each unit of sheet ratio (R over its tt value at 27 C), ppm/K
+TC_STEP_SHEET_PPMK = {step_sheet!r}
+
+# R's 27 to 125 C slope at which the replica's gm holds over temperature, ppm/K
+CENTRE_PPMK = {centre!r}
+
+# V(RSENSE) / IOUT0 at 27 C and 3.3 V, value code 16 and TC code 4, ohm
+SENSE_OHMS = {sense!r}
+
+# change of R's 27 to 125 C slope for each value code up from 16, ppm/K
+VALUE_SLOPE_PPMK = {value_slope!r}
 '''
+SHEET_SPREAD = 0.1       # the rppd corners move the sheet by about 10%
 
 
 def main():
     parser = argparse.ArgumentParser(description="write the trim module's parameters from the model fit at tt")
     parser.add_argument("--out", default=str(ROOT / "rosterbias" / "trim_design.py"))
+    parser.add_argument("--log", help="read the model bench's log of an earlier run at tt instead of running it")
     arguments = parser.parse_args()
 
     # MODEL FIT AT TT
     command = ["signoff", "sim", CONFIG, "model", "--corner", "tt"]
-    subprocess.run(command, cwd=ROOT, check=True)
-    fitted = model.from_printed(RUN_LOG.read_text())
+    if not arguments.log:
+        subprocess.run(command, cwd=ROOT, check=True)
+    fitted = model.from_printed(Path(arguments.log or RUN_LOG).read_text())
 
     # PARAMETERS AT 27 C AND 3.3 V
     lsb, excess = fitted.trim_fractions(model.T_REF, model.VDD_REF)
+    high = model.tc_step_ppmk(fitted, 1 + SHEET_SPREAD)
+    low = model.tc_step_ppmk(fitted, 1 - SHEET_SPREAD)
+    sense = fitted.resistance(model.MID_CODE, model.T_REF, model.VDD_REF, model.MID_TC) / fitted.mirror_ratio
     text = TEMPLATE.format(command=" ".join(command), alpha=round(fitted.alpha(model.T_REF), 6),
-                           lsb=round(lsb, 8), excess=round(excess, 8))
+                           lsb=round(lsb, 8), excess=round(excess, 8),
+                           step=round(model.tc_step_ppmk(fitted), 3),
+                           step_sheet=round((high - low) / (2 * SHEET_SPREAD), 3),
+                           centre=round(model.centre_ppmk(fitted), 3), sense=round(sense, 2),
+                           value_slope=round(model.value_slope_ppmk(fitted), 4))
     Path(arguments.out).write_text(text)
     print(text)
 

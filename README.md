@@ -3,8 +3,10 @@
 Rosterbias is a trimmed constant-gm bias macro for IHP SG13G2, made for an automotive
 sensor-interface chip. It delivers four 10 uA outputs whose gm-setting current holds
 from 2.7 to 3.6 V and from -40 to 125 C. A cascoded beta multiplier sets a current
-whose gm is fixed by an rppd resistor, a 5-bit rppd segment trims that current at one
-room-temperature insertion, and a cascoded PMOS mirror copies it 1:2 into the outputs.
+whose gm is fixed by an rppd resistor, a 5-bit rppd segment trims that current and a
+3-bit temperature-coefficient (TC) trim sets the resistor's slope over temperature, both
+picked at production test from a room and a hot insertion, and a cascoded PMOS mirror
+copies the current 1:2 into the outputs.
 An adjustable current-mode start-up, after the cascode Wilson start-up of the thesis
 "Adjustable Current Mode Startup Circuit" (chapter 4), kicks both core loops and then
 switches itself off. Every device is sg13_hv MOS, rppd or cap_cmim.
@@ -17,13 +19,17 @@ VDD ──┬──────────────┬───────�
       │ sink ────────┼─► PG      PC ───────┼─►                    │
       │ sense ◄──────┼── PG PC             │                      │
       │ PWD, PWU     │ cap_cmim on PG      │                      │
-      │              │ RTOP ──► rtrim ◄────┼── TRIM4..TRIM0 pins  │
+      │              │ RTOP ──► rtrim ◄────┼── TRIM4..0, TC2..0   │
+      │              │ RSENSE ◄─┘          │                      │
 VSS ──┴──────────────┴─────────────────────┴──────────────────────┘
 ```
 
+The core's M2 sits in an isolated p-well whose body is its source, which takes the slope
+factor out of gm R and leaves the devices about -45 ppm/K of gm's slope at every process
+corner; the resistor's slope is centred there and the TC trim follows each part's rppd.
 The core's cascodes are self-biased: a string of rppd units carries each branch current
-between the cascode gate line and the main gate line, 80 kohm on the PMOS side and 60 kohm
-on the NMOS side, where the cascodes are half as long as the main devices. KICK is the
+between the cascode gate line and the main gate line, 83 kohm on the PMOS side and 58 kohm
+on the NMOS side, where the cascodes are wide and short to widen the saturation window. KICK is the
 NMOS cascode gate line, so the start current injected there opens the NMOS cascodes and the
 main devices at once, and M2 then pulls PG down with the core's own current. The start-up
 also sinks a small current from PG, below its release threshold. A half-size PMOS copy of
@@ -93,8 +99,7 @@ The runs outside CI, at the crossings of the ranges and with mismatch at ss_cold
 ff_hot, are recorded in doc/crossings.rst. The untrimmed mid-code output reaches 37.9%
 above 10 uA at ff with rppd bcs, 125 C, against the 40% of row function, and with mismatch
 the trimmed error was at most 1.58% (seed 11) at ss_cold and 1.63% (seed 10) at ff_hot.
-`signoff/pending` holds only the second-order temperature-coefficient trim, which is
-later work.
+`signoff/pending` is empty: every row of the specification is built and met.
 
 ## Pins
 
@@ -104,6 +109,8 @@ later work.
 | VSS | ground | substrate and ground |
 | IOUT0..IOUT3 | output | 10 uA sourced into the next stage, compliance 0.3 V to VDD - 0.8 V |
 | TRIM4..TRIM0 | input | static CMOS at VDD levels, TRIM4 is the MSB, code 16 is the mid code, a higher code gives more current |
+| TC2..TC0 | input | static CMOS at VDD levels, TC2 is the MSB, code 4 is the mid code, a higher code gives gm a more positive slope over temperature |
+| RSENSE | test | the core resistor's top (RTOP), no switch inside the macro, for the chip's analog test bus; 200 fF and test-bus leakage at most |
 
 IOUT0 is the output that production test measures. The trim procedure is
 `rosterbias/trim.py`: it reads IOUT0 at code 16 and inverts the current against code in
