@@ -4,12 +4,15 @@ Rosterbias datasheet
 Rosterbias is a trimmed constant-gm bias macro for IHP SG13G2. It sources four 10 uA
 outputs whose gm-setting current holds from 2.7 to 3.6 V and from -40 to 125 C. A
 cascoded beta multiplier with K = 4 sets a branch current of about 5 uA whose gm is
-fixed by an rppd resistor. A 5-bit rppd segment in that resistor trims the current at
-one room-temperature insertion, and a cascoded PMOS mirror copies the branch current
-1:2 into each output. A current-mode start-up kicks both core loops and then switches
-itself off. Every device is sg13_hv MOS, rppd or cap_cmim.
+fixed by an rppd resistor. M2 sits in an isolated p-well with its body on its source, so
+the devices add only about -45 ppm/K to gm's slope, and the resistor's slope is centred
+to cancel it. A 5-bit rppd segment in that resistor trims the current, a 3-bit TC trim
+sets the resistor's slope for each part, both picked from a room and a hot insertion at
+production test, and a cascoded PMOS mirror copies the branch current 1:2 into each
+output. A current-mode start-up kicks both core loops and then switches itself off.
+Every device is sg13_hv MOS, rppd or cap_cmim.
 
-The design has no logic. The trim code arrives on static pins from the chip's fuse
+The design has no logic. The trim codes arrive on static pins from the chip's fuse
 register, so there is no RTL, no RTL bench and no OpenROAD flow.
 
 Pins
@@ -59,14 +62,14 @@ Operating conditions
      - -40 to 125 C
    * - Load
      - each output into a next stage at 0.3 V to VDD - 0.8 V; the benches load every
-       output with an NMOS diode of two core units (20/4.8 um, two fingers, each)
+       output with an NMOS diode of two core units (14/6.8 um, two fingers, each)
    * - Trim pins
      - held static; a 1 at VDD, driven through 1 kohm with 1 ns edges in the benches
 
 Figures
 -------
 
-Every figure below comes from the ``.ci/run`` of commit f820dc2 on a clean clone (CI in
+Every figure below comes from the ``.ci/run`` of commit c5a1bb9 on a clean clone (CI in
 the Run column), from its ``signoff run signoff/rosterbias.toml``, unless the Run column
 names another run. Where a corner is named, the value is the worst over tt (3.3 V, 27 C),
 ss_cold (ss, rppd bcs, 2.7 V, -40 C) and ff_hot (ff, rppd wcs, 3.6 V, 125 C). In the
@@ -74,7 +77,7 @@ Source column, drawn means the core, rtrim and the start-up simulated from the n
 that Magic extracted from their layouts (capacitance only), with the schematic mirror and
 estimated loads on the routes between the blocks; signoff's table marks such a row "met
 on the schematic", because the mirror has no layout. Model means ``rosterbias/model.py``
-as the model bench fitted it in the same run.
+as the model bench fitted it in the same run. Codes are given as value code and TC code.
 
 .. list-table::
    :header-rows: 1
@@ -88,86 +91,122 @@ as the model bench fitted it in the same run.
      - Run
    * - Output current after trim at 27 C and 3.3 V (``iout_trimmed``)
      - 10 uA within 3%
-     - 1.00%
-     - tt, code 18 (0.17% at ss_cold, code 9; 0.60% at ff_hot, code 25)
+     - 0.50%
+     - ss_cold, codes 9 and 4 (0.20% at tt, codes 17 and 4; 0.44% at ff_hot, codes 24 and 5)
      - drawn
      - CI
    * - The same, 30 fixed mismatch seeds (``iout_trimmed_mismatch``)
      - 3%
-     - 1.44%
-     - tt, seed 16
+     - 1.25%
+     - tt, seed 17
      - drawn
      - CI
    * - The same, 30 seeds at ss_cold and at ff_hot
      - 3%
-     - 1.58%, 1.63%
-     - ss_cold seed 11, ff_hot seed 10
+     - 1.45% at ss_cold; ff_hot 1.43%, seed 3, codes 23 to 26 and TC 4 to 5
+     - ss_cold seed 23, codes 8 to 11 and TC 3 to 4
      - drawn
      - ``make trim-mismatch`` (doc/crossings.rst)
-   * - Replica gm over -40 to 125 C against 27 C, trimmed (``gm_drift``, stretch ``gm_drift_stretch``)
-     - 10% (stretch 5%)
-     - 3.97%
-     - ff_hot (3.87% tt, 3.75% ss_cold)
+   * - Output current after trim at forced TC codes 0 and 7 (own row ``iout_trimmed_tc_ends``)
+     - 3%
+     - 1.29%
+     - ff_hot, TC 0
      - drawn
+     - CI
+   * - Replica gm over -40 to 125 C against 27 C at the picked codes (``gm_drift``, stretch ``gm_drift_stretch``, own row ``gm_tc_trimmed``)
+     - 10% (stretch 5%, own row 1.5%)
+     - 0.55%
+     - ff_hot (0.53% tt, 0.49% ss_cold)
+     - drawn
+     - CI
+   * - The same at forced value codes 0 and 31 (own row ``gm_tc_value_ends``)
+     - 1.5%
+     - 0.79%
+     - ss_cold, code 31 (0.46 to 0.79% over the six cases)
+     - drawn
+     - CI
+   * - Fall of R's slope from TC code 4 to 7 and rise from 4 to 0 (own rows ``tc_range_up``, ``tc_range_down``)
+     - at least 120 ppm/K each
+     - 123.5, 160.6 ppm/K
+     - ff_hot (rppd wcs)
+     - drawn rtrim
+     - CI
+   * - Least and greatest step of R's slope between TC codes (own rows ``tc_monotonic``, ``tc_step_max``)
+     - at least 20 ppm/K; at most 45 ppm/K at tt
+     - 39.7 ppm/K; 43.2 ppm/K
+     - ff_hot; tt
+     - drawn rtrim
+     - CI
+   * - 27 C resistance over the TC codes against TC code 4 (own rows ``tc_swap_low``, ``tc_swap_high``)
+     - -0.78% to +0.40% at tt
+     - -0.002% to +0.002%
+     - tt (-1.65% to +1.42% at the rppd corners)
+     - drawn rtrim
+     - CI
+   * - Change of R's slope between value codes 0 and 31 (own row ``value_slope_shift``)
+     - 15 ppm/K
+     - 11.7 ppm/K
+     - ss_cold (7.4 tt, 3.7 ff_hot)
+     - drawn rtrim
      - CI
    * - Output change over 2.7 to 3.6 V, mid code (``line``)
      - 2%
-     - 0.107%
+     - 0.104%
      - ff_hot
      - drawn
      - CI
    * - Start-up to 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (``startup_time``)
      - 20 us
-     - 6.88 us
+     - 7.16 us
      - ss_cold, 125 C
      - drawn
      - CI
    * - Start current left after release (``startup_residual``)
      - 10 nA
-     - 0.219 nA
+     - 0.217 nA
      - ff_hot, 125 C
      - drawn
      - CI
    * - Output change for 0.3 V to VDD - 0.8 V at 2.7 V (``compliance``)
      - 1%
-     - 0.0041%
+     - 0.0038%
      - ff_hot
      - drawn
      - CI
    * - Supply current less the four outputs (``supply_current``)
      - 35 uA
-     - 9.70 uA
+     - 9.78 uA
      - tt
      - drawn
      - CI
    * - Output noise at 1 kHz (``noise_stretch``, stretch)
      - 20 pA/rtHz
-     - 15.3 pA/rtHz
-     - ss_cold (14.8 tt, 14.9 ff_hot)
+     - 14.8 pA/rtHz
+     - ff_hot (13.9 tt, 13.8 ss_cold)
      - drawn, .noise
      - CI
    * - The same from the model
      -
-     - 16.6 pA/rtHz
-     - ss_cold (16.0 tt and ff_hot)
+     - 16.2 pA/rtHz
+     - ff_hot (15.2 tt, 15.1 ss_cold)
      - model
      - CI
    * - Untrimmed output after a 1 us ramp, mid code, tt (``function_tt``)
      - 5%
-     - 3.00% (9.70 uA)
+     - 2.17% (9.78 uA)
      - tt
      - drawn
      - CI
    * - Untrimmed output after a 1 us ramp, mid code (``function``)
      - 40%
-     - 4.36%
+     - 11.8%
      - ff_hot
      - drawn
      - CI
    * - The same at the crossings of process, rppd, temperature and supply
      - 40%
-     - 37.9%
-     - ff with rppd bcs, 125 C, 3.6 V
+     - 44.4%, missed (in ``signoff/pending``); 24.5% low at the other end
+     - ff with rppd bcs, 125 C, 3.6 V; ss with rppd wcs, -40 C
      - drawn
      - ``make crossings`` (doc/crossings.rst)
    * - Core ripple over the last 50 us of the 1 ms ramp (``release_stability``)
@@ -176,31 +215,37 @@ as the model bench fitted it in the same run.
      - ss_cold, 125 C
      - drawn
      - CI
-   * - Least and greatest trim step at tt (own rows ``trim_step_min``, ``trim_step_max``)
+   * - Least and greatest trim step at tt (own rows ``trim_step_min``, ``trim_step_max``, and the same at TC codes 0 and 7)
      - about 2% (1.5 to 2.6%)
-     - 1.60 to 2.57%
-     - tt
+     - 1.63 to 2.56%
+     - tt, every TC code run
      - drawn
      - CI
-   * - Trim span below and above code 16 at tt (own rows ``trim_span_down``, ``trim_span_up``)
+   * - Trim span below and above code 16 at tt (own rows ``trim_span_down``, ``trim_span_up``, and the same at TC codes 0 and 7)
      - about 30% (at least 25% and 30%)
-     - -25.1%, +40.3%
-     - tt
+     - -25.19%, +39.45%
+     - tt, every TC code run
      - drawn
      - CI
-   * - Least step at every corner (own row ``trim_monotonic``)
+   * - Least step at every corner (own rows ``trim_monotonic``, ``trim_monotonic_tc_ends``)
      - at least 1%
      - 1.56%
-     - ff_hot
+     - ff_hot, TC 0
      - drawn
      - CI
    * - Model against transistors on output current (``model_agreement``)
      - 2%
-     - 0.74%
-     - ff_hot (0.67% tt, 0.61% ss_cold)
+     - 0.58%
+     - ff_hot (0.44% tt, 0.36% ss_cold)
      - model and drawn
      - CI
-   * - Output error against code, every 5 C and three supplies
+   * - Model against transistors on the replica's gm
+     -
+     - 0.56%
+     - ss_cold (0.51% tt, 0.52% ff_hot)
+     - model and drawn
+     - CI
+   * - Output error against code, every 5 C and three supplies; gm against temperature at every TC code
      -
      - records
      - each corner
@@ -214,26 +259,26 @@ as the model bench fitted it in the same run.
      - ``make model-records``
    * - Release trip, core branch current (own row ``release_threshold``)
      - 0.1 to 1.85 uA
-     - 0.385 to 1.296 uA
+     - 0.390 to 1.315 uA
      - ss_cold -40 C to ff_hot -40 C
      - drawn core and start-up, forced branch current
      - CI
    * - Compliance at code 31, 125 C, 2.7 V (own row ``compliance_trimmed_hot``)
      - 1%
-     - 0.0030%
-     - tt
+     - 0.0057%
+     - ss_cold
      - drawn
      - CI
    * - Line at codes 0 and 31 (own row ``line_code_ends``)
      - 2%
-     - 0.150%
+     - 0.146%
      - ff_hot, code 31
      - drawn
      - CI
-   * - Least saturation margin of any core or mirror device (own row ``saturation_margin``)
+   * - Least saturation margin of any core or mirror device (own rows ``saturation_margin``, ``saturation_margin_tc_ends``)
      - at least 50 mV
-     - 59.7 mV, M1
-     - ss_cold, -40 C, 2.7 V
+     - 72.3 mV, M3 at the picked codes; 63.2 mV at TC 7
+     - ss_cold, -40 C, 2.7 V; ff_hot, 125 C
      - drawn
      - CI
    * - PWD falls a supply ramp (own row ``release_count``)
@@ -245,10 +290,11 @@ as the model bench fitted it in the same run.
 
 Each drawn block also passed its own configuration in the same run, with zero DRC errors
 in the kit's deck, an LVS match and one row on the extracted block alone: core
-``startup_time`` 6.89 us (ss_cold, 125 C), rtrim ``iout_trimmed`` 1.00% (tt), and start-up
-``startup_residual`` 0.219 nA (ff_hot, 125 C). The six planted faults of the models configuration
-(doubled trim step, inverted trim sign, rtrim bits swapped, start-up path cut, caught
-twice, and one mirror unit off) and the start-up's layout fault were all caught.
+``startup_time`` 7.17 us (ss_cold, 125 C), rtrim ``iout_trimmed`` 0.50% (ss_cold) and
+start-up ``startup_residual`` 0.217 nA (ff_hot, 125 C). The seven planted faults of the
+models configuration (doubled value step, inverted value sign and doubled TC step in the
+trim module, rtrim value bits swapped, start-up path cut, caught twice, and one mirror
+unit off) and the start-up's layout fault were all caught.
 
 Trim
 ----
@@ -289,9 +335,9 @@ TCb turns the short path on, so R's slope falls by about 43 ppm/K for each TC co
 gm's slope rises by the same. The TC groups make 80% of R(16), which lets codes 0 to 7
 span more than 120 ppm/K either side of code 4 at every rppd corner. The value segment is
 built from units that carry the centre's slope, so the value code hardly moves the slope
-that the TC code was picked for. R(code) falls by one R_lsb, XXLSB% of R(16), for each
+that the TC code was picked for. R(code) falls by one R_lsb, 1.270% of R(16), for each
 value code up, with a seventh of a unit more below code 16, and the current goes as R to
-the power -XXALPHA at tt and 27 C, which makes each value step about 2% of the output.
+the power -1.565 at tt and 27 C, which makes each value step about 2% of the output.
 
 The core's M2 sits in an isolated p-well whose body is its source, so the devices' own
 share of gm's slope is about -45 ppm/K at every process corner, and a resistor slope of
@@ -360,101 +406,155 @@ named under Figures:
      - ss_cold
      - ff_hot
      - Source
-   * - r_unit
-     - ohm
-     - 455
-     - 413
-     - 497
-     - rtrim sweep: one strip, contacts included, at 27 C
-   * - r_tc1
+   * - sheet
+     - ohm/sq
+     - 259.3
+     - 233.2
+     - 285.3
+     - rtrim sweep: body sheet resistance at 27 C
+   * - sheet_tc1
      - 1/K
-     - 8.38e-05
-     - 7.507e-05
-     - 9.092e-05
-     - rtrim sweep: linear term of the strip over -40, 27 and 125 C
-   * - r_tc2
+     - 0.0001593
+     - 0.0001572
+     - 0.0001595
+     - rtrim sweep: linear term of the body over -40, 27 and 125 C
+   * - sheet_tc2
      - 1/K^2
-     - 3.686e-07
-     - 3.661e-07
-     - 3.691e-07
-     - rtrim sweep: square term of the strip over -40, 27 and 125 C
+     - 3.722e-07
+     - 4.372e-07
+     - 2.733e-07
+     - rtrim sweep: square term of the body
+   * - head
+     - ohm um
+     - 34.4
+     - 34.44
+     - 34.35
+     - rtrim sweep: one contact head times strip width at 27 C
+   * - head_tc1
+     - 1/K
+     - -0.0009801
+     - -0.0009796
+     - -0.0009822
+     - rtrim sweep: linear term of the heads
+   * - head_tc2
+     - 1/K^2
+     - -3.434e-08
+     - 2.654e-08
+     - -1.412e-07
+     - rtrim sweep: square term of the heads
    * - ron
      - ohm
-     - 1.751
-     - 1.86
-     - 1.635
-     - rtrim sweep: bit 0 switch on-resistance at 27 C and 3.3 V
+     - 1.176
+     - 1.14
+     - 1.119
+     - rtrim sweep: value bit 0 switch on-resistance at 27 C and 3.3 V
    * - ron_tc
      - 1/K
-     - 0.003493
-     - 0.003507
-     - 0.003525
-     - rtrim sweep: switch on-resistance against temperature
+     - 0.0009753
+     - 0.00229
+     - -0.00271
+     - rtrim sweep: value switch on-resistance against temperature
    * - ron_vc
      - 1/V
-     - -0.1839
-     - -0.1862
-     - -0.1864
+     - -0.2864
+     - -0.2833
+     - -0.4815
      - rtrim sweep: switch on-resistance against supply
+   * - rtc
+     - ohm
+     - 47.73
+     - 66.23
+     - 36.82
+     - rtrim sweep: the three TC switches in the path at 27 C and 3.3 V
+   * - rtc_tc
+     - 1/K
+     - 0.01055
+     - 0.006831
+     - 0.01842
+     - rtrim sweep: TC switch on-resistance against temperature
    * - i_ref
      - A
-     - 4.857e-06
-     - 5.748e-06
-     - 4.167e-06
+     - 4.896e-06
+     - 5.78e-06
+     - 4.195e-06
      - core sweep: branch current at r_ref and 27 C
    * - r_ref
      - ohm
-     - 1.686e+04
-     - 1.531e+04
-     - 1.841e+04
-     - R(16) of the fitted rtrim at 27 C and 3.3 V
+     - 2.847e+04
+     - 2.621e+04
+     - 3.072e+04
+     - R(16, TC 4) of the fitted rtrim at 27 C and 3.3 V
    * - alpha0
      - 1
-     - 1.497
-     - 1.523
-     - 1.472
+     - 1.565
+     - 1.587
+     - 1.544
      - core sweep: current exponent against R at 27 C
    * - alpha1
      - 1/K
-     - -8.538e-05
-     - -2.813e-05
-     - -0.0001334
+     - 0.0001319
+     - 0.0002038
+     - 6.405e-05
      - core sweep: change of the exponent with temperature
    * - beta
      - 1
-     - 0.7307
-     - 0.727
-     - 0.7359
+     - 0.8364
+     - 0.8396
+     - 0.8359
      - core sweep: current exponent against absolute temperature at 27 C
    * - beta2
      - 1
-     - 0.4865
-     - 0.5107
-     - 0.4631
+     - 0.6534
+     - 0.6818
+     - 0.6223
      - core sweep: change of that exponent with the log of absolute temperature
    * - mirror_ratio
      - 1
-     - 1.9999
      - 2
-     - 1.9999
+     - 2
+     - 2
      - core sweep: IOUT0 over the branch current through rtrim at 3.3 V
    * - supply_coefficient
      - 1/V
-     - 0.0006376
-     - 0.0004166
-     - 0.001012
+     - -0.0008669
+     - -0.0009185
+     - -0.001689
      - supply sweep: relative change of IOUT0 against VDD
+   * - gm_ref
+     - 1/V
+     - 7.733
+     - 7.553
+     - 7.931
+     - gm sweep: the replica's gm over IOUT0 at 10 uA and 27 C
+   * - gm_heat
+     - 1
+     - -0.5282
+     - -0.5293
+     - -0.5288
+     - gm sweep: exponent of gm / IOUT0 against absolute temperature
+   * - gm_heat2
+     - 1
+     - -0.4456
+     - -0.4527
+     - -0.439
+     - gm sweep: change of that exponent with the log of absolute temperature
+   * - gm_current
+     - 1
+     - -0.3852
+     - -0.3925
+     - -0.378
+     - gm sweep: exponent of gm / IOUT0 against IOUT0
    * - noise_white
      - A^2/Hz
-     - 2.162e-23
-     - 2.141e-23
-     - 2.251e-23
+     - 1.996e-23
+     - 1.892e-23
+     - 2.206e-23
      - noise sweep: white floor of IOUT0
    * - noise_flicker
      - A^2
-     - 2.349e-19
-     - 2.558e-19
-     - 2.342e-19
+     - 2.108e-19
+     - 2.102e-19
+     - 2.395e-19
      - noise sweep: flicker coefficient of IOUT0, density times frequency
 
 Records too long for CI come from the model: ``make model-records`` writes every code at
@@ -472,9 +572,15 @@ Curves
 
 .. figure:: temperature.png
 
-   Trimmed IOUT0 and the replica's gm against temperature, each corner trimmed at 27 C
-   and 3.3 V and run at its own supply. Points are the gm bench on transistors, lines
-   the model at the trimmed code.
+   Trimmed IOUT0 and the replica's gm against temperature, each corner trimmed by the
+   two-insertion procedure and run at its own supply. Points are the gm bench on
+   transistors, lines the model at the picked codes.
+
+.. figure:: gm_tc.png
+
+   The replica's gm against temperature at value code 16 and TC codes 0, 4 and 7 (model
+   lines), and at the codes that the procedure picked (gm bench points, transistors). The
+   grey band is the +-1.5% of row ``gm_tc_trimmed``.
 
 .. figure:: startup_tt.png
 
@@ -488,17 +594,17 @@ Curves
 
 .. figure:: layout_core.png
 
-   core, 167.5 x 56.6 um
+   core, 167.2 x 61.3 um
 
 .. figure:: layout_rtrim.png
 
-   rtrim, 175.1 x 54.8 um
+   rtrim, 247.3 x 70.8 um
 
 .. figure:: layout_startup.png
 
    start-up, 100.7 x 22.1 um
 
-The first four were drawn from the model and gm runs of the CI run named under Figures
+The first five were drawn from the model and gm runs of the CI run named under Figures
 (``tools/model_records.py --runs build/signoff/rosterbias/spec/model``, the gm logs beside
 them, then ``tools/plot_datasheet.py`` and ``tools/plot_startup.py``). ``make
 datasheet-plots`` runs the model bench and the gm bench at the three corners itself and
@@ -507,8 +613,11 @@ redraws them, and ``tools/plot_layout.py`` draws the layouts from build/gds.
 Integration notes
 -----------------
 
-- The trim pins are static. A pin left open is not allowed, because the buffers are
-  plain CMOS inverters.
+- The trim pins (TRIM4 to TRIM0 and TC2 to TC0) are static. A pin left open is not
+  allowed, because the buffers are plain CMOS inverters.
+- RSENSE is the core resistor's top, about 0.14 V at tt. It carries no switch inside the
+  macro, so the chip's analog test bus must add no more than about 200 fF and its leakage
+  must stay far below the 5 uA branch current; the benches load it with 200 fF.
 - Supply ramps from 1 us to 1 ms are signed off at every corner and at both ends of
   the temperature range; the start-up releases at most once a ramp. A core that starts
   from its own leakage on a slow ramp at 125 C may release none, which leaves no start
@@ -519,7 +628,11 @@ Integration notes
 - What is still schematic: the output mirror and the routes between the blocks, whose
   capacitances are estimates (60 fF on PG and PC, 30 fF on KICK and RTOP, 40 fF at each
   output). The core, rtrim and the start-up are drawn and simulated from their extracted
-  netlists with wiring capacitance only.
-- The untrimmed current spreads from -25% to +38% of 10 uA over process, rppd and
-  temperature (doc/crossings.rst), so a part must be trimmed before its accuracy rows
-  hold.
+  netlists with wiring capacitance only. Magic extracts no well junctions, so the two
+  isolated p-wells of M2 (on RTOP, against their nBuLay and NWell ring on VDD) are added
+  from the kit's isolbox model at their drawn size.
+- The untrimmed current spreads over process, rppd and temperature (doc/crossings.rst),
+  so a part must be trimmed before its accuracy rows hold. A part trimmed at 27 C alone
+  keeps TC code 4, whose gm holds within 0.55% over -40 to 125 C at value code 16 at
+  the three corners in the model fits of the CI run; the kit's corners vary no
+  temperature coefficient, and the hot insertion trims each part's own resistor slope.

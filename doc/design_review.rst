@@ -206,7 +206,7 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
        devices' temperature slope comes from"). M2 now sits in an isolated p-well with
        its body on its source, and the 14/6.8 um unit sets the devices' share to
        about -45 ppm/K at every process corner. The resistor's centre sits there.
-     - ``tools/device_slope.py``; rows ``gm_tc_trimmed`` and ``gm_drift`` (XXGM) and
+     - ``tools/device_slope.py``; rows ``gm_tc_trimmed`` and ``gm_drift`` (0.49 to 0.55% at the three corners in the CI run of commit c5a1bb9) and
        ``tc_range_up`` and ``tc_range_down`` at every corner
    * - R19
      - The TC step and range cannot both hold at the rppd corners with steps sized
@@ -217,7 +217,7 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
        the groups need 80% of R(16) and not the whole resistor. Both paths of a TC
        bit carry equal switches, so no TC code adds or removes switch resistance.
      - rows ``tc_range_up``, ``tc_range_down``, ``tc_monotonic`` and
-       ``tc_step_max`` (XXTC)
+       ``tc_step_max`` (steps 39.7 to 47.2 ppm/K, ranges 123.5 and 160.6 ppm/K at ff_hot, same run)
    * - R20
      - Shorting TC groups moves the 27 C current beyond the value trim, and swapped
        groups differ at the rppd corners by 1.6 to 2.1% of current.
@@ -226,7 +226,7 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
        shorts them. Production test reads IOUT0 at code 16 at every TC code at 27 C,
        and the value code comes from the reading at the TC code written.
      - rows ``tc_swap_low`` and ``tc_swap_high`` at tt, ``iout_trimmed_tc_ends`` at
-       ss_cold and ff_hot, and the value trim's rows at TC codes 0 and 7 (XXSWAP)
+       ss_cold and ff_hot, and the value trim's rows at TC codes 0 and 7 (at most 0.002% at tt, 1.29% output error at ff_hot with TC code 0, same run)
    * - R21
      - The value code changes the slope that the TC code was picked for, by 38 to
        53 ppm/K between codes 0 and 31 with long value units.
@@ -235,7 +235,7 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
        with the centre's own slope, and the trim module still iterates the two
        codes on the model's value slope.
      - rows ``value_slope_shift`` at every corner and ``gm_tc_value_ends`` at forced
-       value codes 0 and 31 (XXVALUE)
+       value codes 0 and 31 (11.7 ppm/K at ss_cold, gm within 0.79%, same run)
    * - R22
      - Two output readings cannot give gm's slope: a kelvin of insertion error reads
        as 16 ppm/K, and the devices' own slope enters with the wrong sign.

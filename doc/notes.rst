@@ -379,3 +379,27 @@ production insertions, a 175 us and a 40 us transient. The extracted rtrim holds
 capacitors, 852 of them under 0.1 fF, against a few hundred before, and every transient
 of the macro carries them. A step limit of 1 us in place of 200 ns left the insertion
 runs as slow, so the solver is held by its error control, not by the limit.
+
+The ``.ci/run`` on a clean clone of c5a1bb9 passed in 72 minutes: 44 minutes of rows, then
+24 minutes of planted faults, during which ``make crossings`` and ``make trim-mismatch``
+ran beside it. The time stays in ``signoff/pending``. The levers left are fewer or
+shorter insertion windows (a TC code moves R at tt by 0.002%, so its window settles at
+once), the grid of the model bench, and an rtrim layout with fewer internal nodes.
+
+Running state after the pin change
+----------------------------------
+
+The noise bench and the model bench's noise sweep start .op from ``running_state.inc``.
+When RTOP came out of the top as RSENSE, the nodeset still named ``xdut.rtop`` and the
+old operating point (RTOP 0.08 V, GN 0.73 V). The model bench's noise sweep then ran for
+more than 4 minutes on the drawn leaves before it was stopped. With the nodeset on
+``rsense`` at 0.14 V, GN at 0.80 V and the cascode sources at 0.34 and 0.40 V, as a
+transient at tt settles, the noise bench completed in 5 s at each corner.
+
+Value step with the composite units
+-----------------------------------
+
+With R_lsb at 1.25% of R(16), the value the exponent of 1.565 asked for, the codes bench
+read a span below code 16 of 24.87% at tt, under the 25% of row trim_span_down. R_lsb is
+now half a 726.6 ohm value unit less Ron0, 1.27% of R(16), with the excess at 0.36%, and
+the same bench reads 25.19% and a greatest step of 2.56%.
