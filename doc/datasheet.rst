@@ -277,7 +277,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Least saturation margin of any core or mirror device (own rows ``saturation_margin``, ``saturation_margin_tc_ends``)
      - at least 50 mV
-     - 72.3 mV, M3 at the picked codes; 63.2 mV at TC 7
+     - 72.3 mV, M4 at the picked codes; 63.2 mV at TC 7
      - ss_cold, -40 C, 2.7 V; ff_hot, 125 C
      - drawn
      - CI
@@ -341,7 +341,7 @@ the power -1.565 at tt and 27 C, which makes each value step about 2% of the out
 
 The core's M2 sits in an isolated p-well whose body is its source, so the devices' own
 share of gm's slope is about -45 ppm/K at every process corner, and a resistor slope of
-about -35 ppm/K from 27 to 125 C (the design centre) holds the replica's gm over
+-32.6 ppm/K from 27 to 125 C at tt (the design centre, CENTRE_PPMK) holds the replica's gm over
 temperature.
 
 Production trim, with two insertions:

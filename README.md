@@ -92,7 +92,7 @@ doc/design_review.rst), from the same run:
 | Least step at every corner (trim_monotonic) | at least 1% | 1.61% | ff_hot | drawn leaves, mirror schematic |
 | IOUT0 at code 0 below code 16, tt (trim_span_down) | at least 25% | 25.2% | tt | drawn leaves, mirror schematic |
 | IOUT0 at code 31 above code 16, tt (trim_span_up) | at least 30% | 39.5% | tt | drawn leaves, mirror schematic |
-| Least Vds less vdss of any core or mirror device at the picked codes, -40 and 125 C, 2.7 and 3.6 V (saturation_margin) | at least 50 mV | 72.3 mV, M3 | ss_cold, -40 C, 2.7 V | drawn leaves, mirror schematic |
+| Least Vds less vdss of any core or mirror device at the picked codes, -40 and 125 C, 2.7 and 3.6 V (saturation_margin) | at least 50 mV | 72.3 mV, M4 | ss_cold, -40 C, 2.7 V | drawn leaves, mirror schematic |
 | PWD falls a supply ramp (release_count) | at most 1 | 1 | every corner | drawn leaves, mirror schematic |
 
 The TC trim's rows, from the same run:
