@@ -22,25 +22,17 @@ def main():
         for name, model, nets in bench.working_transistors(bench.leaf_text(env["SIGNOFF_NETLIST"], leaf)):
             devices.append((f"{path}.{name}", f"@n.{path}.{name}.n{model}", nets))
 
-    # OPERATING POINTS AT THE END OF EACH RUN
-    # A device parameter in control reads the last time point of the run.
-    control = ["save i(vm0)"]
-    for index, (temperature, supply) in enumerate(CONDITIONS):
-        control += [f"alterparam vdd={supply}", "reset", f"option temp={temperature}",
-                    "tran 20n 60u 0 200n",
-                    f"meas tran iout{index} avg i(vm0) from=50u to=60u",
-                    f'echo "iout{index} = $&iout{index}"']
-        for number, (_, vector, _) in enumerate(devices):
-            control += [f"let margin = abs({vector}[vds]) - {vector}[vdss]",
-                        f'echo "margin{index}_{number} = $&margin"']
-    deck = bench.top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"],
-                          "\n".join(control), code=codes.value_code, tc=codes.tc_code)
-    log = bench.run_ngspice(deck, env["SIGNOFF_DIR"], "margin")
+    # OPERATING POINTS
+    points = [(temperature, codes.value_code, codes.tc_code, supply) for temperature, supply in CONDITIONS]
+    reads = [("iout0", "i(vm0)")]
+    reads += [(f"margin{number}", f"abs({vector}[vds]) - {vector}[vdss]")
+              for number, (_, vector, _) in enumerate(devices)]
+    values = bench.settled_run(env, "margin", "saturation margins", points, reads)
 
     # LEAST MARGIN A DEVICE
     least = None
     for number, (name, _, nets) in enumerate(devices):
-        margins = bench.figures(log, [f"margin{index}_{number}" for index in range(len(CONDITIONS))])
+        margins = [point[1 + number] for point in values]
         worst = min(margins)
         where = CONDITIONS[margins.index(worst)]
         print(f"sat_margin_{name.replace('.', '_')}_mv = {worst * 1e3:.4g}")
@@ -52,7 +44,7 @@ def main():
     print(f"least saturation margin: {name} at {temperature} C and {supply} V")
 
     # DEAD CORE FLOOR
-    currents = bench.figures(log, [f"iout{index}" for index in range(len(CONDITIONS))])
+    currents = [point[0] for point in values]
     if min(currents) < bench.OUTPUT_FLOOR:
         worst = -1
     print(f"sat_margin_mv = {worst * 1e3:.4g}")

@@ -26,7 +26,7 @@ GRID_TC_CODES = [0, 16, 31]    # at TC codes 0 and 7
 GRID_TC_TEMPS = [-40, 125]
 
 # the replica of IOUT0, XR0A and XR0B of next_stages.inc
-REPLICA_GM = ("gm_replica", ["@n.xr0a.nsg13_hv_nmos[gm]", "@n.xr0b.nsg13_hv_nmos[gm]"])
+REPLICA_GM = ("gm_replica", "@n.xr0a.nsg13_hv_nmos[gm] + @n.xr0b.nsg13_hv_nmos[gm]")
 
 # NOISE
 NOISE_DECADES = 5
@@ -70,23 +70,19 @@ def core_sweep(env):
         "XMIRROR vdd pg pc o0 o1 o2 o3 mirror",
         "XROUTES vdd 0 pg pc kick rsense routes",
     ])
-    # small steps only: up the codes, then the supply steps at code 20, then the top code
-    windows = [(code, 4, 3.3) for code in CORE_CODES if code <= SUPPLY_CODE]
-    windows += [(SUPPLY_CODE, 4, vdd) for vdd in SUPPLY_STEPS]
-    windows += [(code, 4, 3.3) for code in CORE_CODES if code > SUPPLY_CODE]
-    currents = bench.windowed_run(env, "model_core", "core sweep", wiring, windows, CORE_TEMPS, ["vrt", "vm0"],
-                                  sums=[REPLICA_GM])
+    points = [(temp, code, 4, 3.3) for temp in CORE_TEMPS for code in CORE_CODES]
+    points += [(temp, SUPPLY_CODE, 4, vdd) for temp in CORE_TEMPS for vdd in SUPPLY_STEPS]
+    reads = [("branch", "i(vrt)"), ("iout0", "i(vm0)"), REPLICA_GM]
+    values = bench.settled_run(env, "model_core", "core sweep", points, reads, wiring=wiring, prefix="")
 
-    # The replica's gm comes from the same windows, at codes that the grid never uses.
+    # The replica's gm comes from the same points, at codes that the grid never uses.
     core, supply, gm = [], [], []
-    for temp in CORE_TEMPS:
-        for index, (code, _, vdd) in enumerate(windows):
-            branch, output, transconductance = currents[temp, index]
-            if vdd == 3.3:
-                core.append((code, temp, branch, output))
-                gm.append((temp, output, transconductance))
-            if code == SUPPLY_CODE:
-                supply.append((code, temp, vdd, output))
+    for (temp, code, _, vdd), (branch, output, transconductance) in zip(points, values):
+        if vdd == 3.3:
+            core.append((code, temp, branch, output))
+            gm.append((temp, output, transconductance))
+        if code == SUPPLY_CODE:
+            supply.append((code, temp, vdd, output))
     return core, supply, gm
 
 
@@ -117,20 +113,12 @@ def noise_sweep(env):
 
 
 def grid_run(env):
-    wiring = "XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias"
-    # Up the codes at the low supply and down them at the high one, so that no window follows
-    # a large step. The TC ends run at the ends of the temperature range only.
-    low, high = GRID_SUPPLIES
-    mid = [(code, 4, low) for code in GRID_CODES] + [(code, 4, high) for code in reversed(GRID_CODES)]
-    ends = [(code, 7, low) for code in reversed(GRID_TC_CODES)] + [(code, 0, low) for code in GRID_TC_CODES]
-    ends += [(code, 0, high) for code in reversed(GRID_TC_CODES)] + [(code, 7, high) for code in GRID_TC_CODES]
-    points = []
-    for stem, windows, temps in (("model_grid", mid, GRID_TEMPS), ("model_grid_tc", ends, GRID_TC_TEMPS)):
-        readings = bench.windowed_run(env, stem, "comparison grid", wiring, windows, temps,
-                                      ["vm0", "vm1", "vm2", "vm3"], sums=[REPLICA_GM])
-        points += [(code, tc, temp, vdd, readings[temp, index][:4], readings[temp, index][4])
-                   for temp in temps for index, (code, tc, vdd) in enumerate(windows)]
-    return points
+    # The TC ends run at the ends of the temperature range only.
+    points = [(temp, code, 4, vdd) for temp in GRID_TEMPS for vdd in GRID_SUPPLIES for code in GRID_CODES]
+    points += [(temp, code, tc, vdd) for temp in GRID_TC_TEMPS for tc in (0, 7) for vdd in GRID_SUPPLIES
+               for code in GRID_TC_CODES]
+    values = bench.settled_run(env, "model_grid", "comparison grid", points, bench.OUTPUTS + [REPLICA_GM])
+    return [(code, tc, temp, vdd, readings[:4], readings[4]) for (temp, code, tc, vdd), readings in zip(points, values)]
 
 
 def main():

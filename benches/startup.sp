@@ -120,6 +120,12 @@ foreach rise 1u 1m
   let final_ua = final * 1e6
   echo "core_ua_$rise = $&final_ua"
   echo "startup_us_$rise = $&late"
+
+  * A core still dead after the 1 us ramp has failed the start-up already, so the 1 ms
+  * ramp is not run and the figures stand as that ramp left them.
+  if final < 4.3u
+    break
+  end
 end
 
 echo "startup_us = $&startup"

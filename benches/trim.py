@@ -16,11 +16,8 @@ def main():
     bench.print_trim(codes, readings)
 
     # ALL OUTPUTS AT THE CHOSEN CODES
-    deck = bench.top_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 3.3,
-                          "option temp=27\n" + bench.settled_outputs("trimmed"),
-                          code=codes.value_code, tc=codes.tc_code)
-    log = bench.run_ngspice(deck, env["SIGNOFF_DIR"], "trim_check")
-    outputs = bench.figures(log, [f"trimmed_iout{output}" for output in range(4)])
+    (outputs,) = bench.settled_run(env, "trim_check", "outputs at the picked codes",
+                                   [(bench.ROOM_C, codes.value_code, codes.tc_code, bench.TEST_VDD)], bench.OUTPUTS)
     error = measure.worst_error_pct(outputs, TARGET)
     for output, current in enumerate(outputs):
         print(f"iout{output}_trimmed_ua = {current * 1e6:.6g}")

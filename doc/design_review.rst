@@ -129,9 +129,10 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
      - The compliance windows each read the level before the one meant, so the
        top of the range (VDD - 0.8 V) was never judged.
      - serious
-     - Each window is read over the last 4 us of its own level, and the deck reads
-       v(load) in every window and prints 1000 unless it is the level meant within
-       1 mV (``misplaced_windows``).
+     - Each level is now the load source's own DC value, read as an operating point,
+       so no reading can belong to another level; the nine levels run from 0.3 V to
+       VDD - 0.8 V. (Until the readings became operating points, the deck read v(load)
+       in every window and printed 1000 unless it was the level meant within 1 mV.)
      - rows ``compliance`` and ``compliance_trimmed_hot``
    * - R12
      - The trim steps ran from 1.8% to 3.1% and the span from -27% to +48%.

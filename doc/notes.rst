@@ -271,6 +271,8 @@ of half the current and of the supply at once, which settles more slowly. The gr
 runs up the codes at 2.7 V and down them at 3.6 V, and the core sweep takes its supply
 steps between neighbouring codes. At tt, -40 and 125 C, every grid point of 12 us
 windows then read within 0.05% of the same point with 40 us windows.
+The windows have since given way to operating points (see "Readings from operating
+points").
 
 Layout scripts started together
 -------------------------------
@@ -403,3 +405,71 @@ With R_lsb at 1.25% of R(16), the value the exponent of 1.565 asked for, the cod
 read a span below code 16 of 24.87% at tt, under the 25% of row trim_span_down. R_lsb is
 now half a 726.6 ohm value unit less Ron0, 1.27% of R(16), with the excess at 0.36%, and
 the same bench reads 25.19% and a greatest step of 2.56%.
+
+Readings from operating points
+------------------------------
+
+The trim, gm, margin, codes and model benches read settled values, as a tester does, but
+each held its settings for windows of a transient: 175 us and 40 us for the two insertions
+of every trim, gm and margin run, 520 us for the codes bench. A transient step profile of
+the room insertion at tt on the drawn leaves (run by hand from the run folder of the
+signoff run of c5a1bb9) showed where the time went: the start-up took 418 time points,
+every change of code 120 to 190 more, and every settled microsecond five at the 200 ns
+step limit. With a 2 us limit the settled parts shrank to one point a step, but the run
+took 86 s against 105 s, because the code changes stayed, and code 15 read 0.011% low.
+
+Those benches now read an operating point at each setting (``settled_run`` in
+``rosterbias/bench.py``; a loop of ``alterparam``, ``reset`` and ``op`` in
+``benches/codes.sp``), each started from ``running_state.inc``, so that no start-up and
+no settling is simulated. The start-up itself stays with the ramp, startup and release
+benches, which exist for it.
+
+On the drawn leaves the operating point hung or landed wrong without help, as the TC
+bench did (see "Operating point of the extracted rtrim"). Runs of 14 operating points,
+one at each of -40, 27 and 125 C in the run folders of the three corners and five mismatch
+seeds (24 runs), were made with each shunt:
+
+- no shunt: seed 17 at 27 C did not finish in 8 minutes;
+- ``rshunt=1e14``: ff_hot at 27 C failed gmin and source stepping, and ngspice's fallback
+  (a 10 us transient) gave 8.39287 uA against the settled 8.38414 uA;
+- ``rshunt=1e12``: all 24 ran in 14 to 27 s, but IOUT0 read 0.008% high at every corner
+  (9.78389 against 9.78313 uA at tt, code 16);
+- ``rshunt=1e13``: all 24 ran in 13 to 29 s with no failed gmin stepping, and IOUT0 read
+  within 0.001% of the settled transient (9.78320 against 9.78313 uA at tt, 8.38422
+  against 8.38414 uA at ff_hot, 9.50455 against 9.50448 uA at seed 17).
+
+The benches use ``rshunt=1e13``, and a log that shows failed source stepping, the sign of
+that fallback, now voids the run. Each bench's floor still catches a core that lands dead.
+On the drawn leaves at tt the codes bench then took 40 s for its three cases (was 282 to
+299 s each) and read the same step and span rows to the fourth digit
+(trim_step_max 2.5554% against 2.5556%); the trim bench took 79 s for its 33 runs with
+iout_trimmed_mismatch at 1.254% (seed 17, was 1.25%); gm, margin and the model bench read
+gm drift 0.5299% (was 0.5299%), margin 97.72 mV (was 97.72 mV) and model_agreement 0.40%
+(was 0.44%).
+
+The model's fit moved with the settled core sweep: the design centre is now -32.12 ppm/K
+in place of -32.57, and ``rosterbias/trim_design.py`` was generated again from that model
+run at tt.
+
+The compliance bench went the same way: each of its nine load levels is the load source's
+DC value, read as an operating point for each output in turn. At tt its two cases read
+0.00067% and 0.0026% (code 31, 125 C), where the transient windows had read 0.0018% and
+0.0035% with their settling left in; both ran in 49 s together, against 187 s for one
+before. Its next-stage replicas were still the old 20/4.8 um core units; they are now
+14/6.8 um, as in ``next_stages.inc``, and RSENSE carries its 200 fF as in every bench.
+
+A whole ``signoff run signoff/rosterbias.toml`` on the drawn leaves with the settled
+readings (compliance still windowed) passed with its rows in 697 s on 8 cores, against
+2661 s in the CI run of c5a1bb9. Summed over runs, the start-up bench now led with 1552 s,
+then compliance 970, the model 694, codes 469, dc 438 and trim (37 runs) 589.
+
+Planted start-up fault ran for 20 minutes
+-----------------------------------------
+
+The same run spent 1258 s on its planted faults, nearly all in the cut start-up path,
+whose six startup cases signoff runs one after another. With no start-up the core never
+starts, and each case ran both ramps to their ends, 1.1 ms of a dead core at reltol=1e-5,
+for up to 7 minutes a case. A core still dead after the 1 us ramp has failed row
+startup_time already, so the startup bench now stops there and prints that ramp's
+figures (startup_us = 101). The fault's six cases then took 18 to 123 s each, and the
+row still failed at every one.

@@ -15,7 +15,10 @@ OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 TYPICAL_MODELS = ["cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ", "cornerDIO.lib dio_tt"]
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-FATAL = ("simulation(s) aborted", "Timestep too small", "no such vector", "Error:", "failed!")
+# An operating point that source stepping could not reach falls back to a short transient,
+# whose end need not have settled, so that fallback voids the run.
+FATAL = ("simulation(s) aborted", "Timestep too small", "no such vector", "Error:", "failed!",
+         "source stepping failed")
 
 
 class BenchError(RuntimeError):
@@ -81,102 +84,69 @@ set num_threads=1
 """
 
 
-def top_deck(header, netlist, vdd, control, code=16, tc=4):
-    fixtures = ROOT / "benches"
-    body = f""".param vdd={vdd}
-.param code={code}
-.param tc={tc}
-
-VSUP sup 0 pwl(0 0 1u {{vdd}})
-RSUP sup vdd 1
-CSUP vdd 0 1n
-.include {fixtures / "trim_pins.inc"}
-.include {fixtures / "tc_pins.inc"}
-
-XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias
-
-.include {fixtures / "next_stages.inc"}"""
-    return deck("command bench", header, netlist, body, control)
+# SETTLED READINGS
+# A tester reads a part that has settled, so every reading is an operating point. Each one
+# starts from the running state of benches/running_state.inc, and a core that lands dead
+# falls under its bench's floor. The extracted rtrim's operating point needs a 10 Tohm shunt
+# on every node, which moves IOUT0 by under 0.001% (doc/notes.rst, "Readings from operating
+# points").
+FIXTURES = ROOT / "benches"
+SHUNT = ".option rshunt=1e13"
+TOP = "XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias"
 
 
-# WINDOWS
-# The core starts in the first window. A step of eight codes or of the supply settles with a
-# time constant of about 2 us, so the average over the last 3 us of a window reads within
-# 0.05% of what 40 us windows read.
-FIRST_WINDOW = 25e-6
-WINDOW = 12e-6
-AVERAGE = 3e-6
+def running_state(prefix="xdut."):
+    """The running-state nodeset, for the blocks under prefix ("" where a bench wires the
+    blocks at its own top level)."""
+    return (FIXTURES / "running_state.inc").read_text().replace("xdut.", prefix)
 
 
 def label(number):
     return f"{number:g}".replace("-", "m").replace(".", "p")
 
 
-def schedule_sources(windows, first=FIRST_WINDOW, window=WINDOW):
-    """PWL supply, value and TC pins for (code, tc, vdd) windows; returns (sources, ends)."""
-    ends = [first + window * index for index in range(len(windows))]
-    supply = [(0.0, 0.0), (1e-6, windows[0][2])]
-    pins = [(f"t{bit}", 0, bit) for bit in range(5)] + [(f"c{bit}", 1, bit) for bit in range(3)]
-    levels = {pin: [(0.0, (windows[0][field] >> bit) & 1)] for pin, field, bit in pins}
-    for (before, after), start in zip(zip(windows, windows[1:]), ends):
-        if after[2] != before[2]:
-            supply += [(start, before[2]), (start + 1e-6, after[2])]
-        for pin, field, bit in pins:
-            old, new = (before[field] >> bit) & 1, (after[field] >> bit) & 1
-            if new != old:
-                levels[pin] += [(start, old), (start + 1e-9, new)]
-
-    def pwl(points):
-        return " ".join(f"{time:.6g} {value:g}" for time, value in points)
-
-    lines = [f"VSUP sup 0 pwl({pwl(supply)})", "RSUP sup vdd 1", "CSUP vdd 0 1n"]
-    for pin, _, _ in pins:
-        # a 1 follows the supply through 1 kohm, as at the product's pins
-        lines += [f"VB{pin} b{pin} 0 pwl({pwl(levels[pin])})",
-                  f"BT{pin} {pin}s 0 v = v(sup) * v(b{pin})",
-                  f"R{pin} {pin}s {pin} 1k"]
-    return "\n".join(lines), ends
+def reading_name(name, index):
+    return f"{name}_p{index}"
 
 
-def windowed_run(env, stem, title, wiring, windows, temps, probes, voltages=(), sums=(),
-                 first=FIRST_WINDOW, window=WINDOW, average=AVERAGE):
-    """One transient a temperature over (code, tc, vdd) windows. sums holds (name, [device
-    parameters]) whose sum is read too, as the replica's gm from both of its devices.
-    Returns {(temp, window): [probe currents] + [node voltages] + [sums]}, each averaged over
-    the window's end."""
-    sources, ends = schedule_sources(windows, first, window)
-    body = "\n".join([".param vdd=3.3", sources, wiring, f".include {ROOT / 'benches' / 'next_stages.inc'}"])
-
-    vectors = [f"i({probe})" for probe in probes] + [f"v({node})" for node in voltages]
-    vectors += [name for name, _ in sums]
-    names = list(probes) + list(voltages) + [name for name, _ in sums]
-    saved = vectors[:len(vectors) - len(sums)] + [part for _, parts in sums for part in parts]
-    control = ["save " + " ".join(saved)]
-    for temp in temps:
-        control += [f"option temp={temp}", f"tran 20n {ends[-1]:.6g} 0 200n"]
-        control += [f"let {name} = {' + '.join(parts)}" for name, parts in sums]
-        for index, end in enumerate(ends):
-            for name, vector in zip(names, vectors):
-                key = f"{name}_t{label(temp)}_w{index}"
-                control += [f"meas tran {key} avg {vector} from={end - average:.6g} to={end:.6g}",
-                            f'echo "{key} = $&{key}"']
-    log = run_ngspice(deck(title, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], body,
-                           "\n".join(control)), env["SIGNOFF_DIR"], stem)
-
-    readings = {}
-    for temp in temps:
-        for index in range(len(ends)):
-            readings[temp, index] = figures(log, [f"{name}_t{label(temp)}_w{index}" for name in names])
-    return readings
+def settled_control(points, reads):
+    """Control lines: an operating point at each (temp, code, tc, vdd), and each (name,
+    expression) of reads echoed there."""
+    control = []
+    for index, (temp, code, tc, vdd) in enumerate(points):
+        # a reset restores the header's .temp, so the temperature follows it
+        control += [f"alterparam vdd={vdd:g}", f"alterparam code={code:d}", f"alterparam tc={tc:d}",
+                    "reset", f"option temp={temp:g}", "op"]
+        for name, expression in reads:
+            key = reading_name(name, index)
+            control += [f"let {key} = {expression}", f'echo "{key} = $&{key}"']
+    return "\n".join(control)
 
 
-def settled_outputs(label):
-    # The step limit carries the release edge, where an unlimited step can stop the run.
-    lines = ["tran 20n 60u 0 200n"]
-    for output in range(4):
-        lines.append(f"meas tran i{output} avg i(vm{output}) from=50u to=60u")
-        lines.append(f'echo "{label}_iout{output} = $&i{output}"')
-    return "\n".join(lines)
+def settled_deck(header, netlist, wiring, points, reads, prefix="xdut.", title="settled readings"):
+    body = "\n".join([
+        ".param vdd=3.3 code=16 tc=4",
+        "VSUP sup 0 dc {vdd}",
+        "RSUP sup vdd 1",
+        "CSUP vdd 0 1n",
+        f".include {FIXTURES / 'trim_pins.inc'}",
+        f".include {FIXTURES / 'tc_pins.inc'}",
+        wiring,
+        f".include {FIXTURES / 'next_stages.inc'}",
+        running_state(prefix),
+        SHUNT,
+    ])
+    return deck(title, header, netlist, body, settled_control(points, reads))
+
+
+def settled_run(env, stem, title, points, reads, wiring=TOP, prefix="xdut."):
+    """Returns, for each point, the values of reads in their order."""
+    log = run_ngspice(settled_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], wiring, points, reads,
+                                   prefix, title), env["SIGNOFF_DIR"], stem)
+    return [figures(log, [reading_name(name, index) for name, _ in reads]) for index in range(len(points))]
+
+
+OUTPUTS = [(f"iout{output}", f"i(vm{output})") for output in range(4)]
 
 
 def run_ngspice(deck, folder, stem):
@@ -219,34 +189,23 @@ def figures(log, names):
 
 
 # PRODUCTION INSERTIONS
-# Both insertions hold each setting for 15 us after a 40 us start and read its last 5 us.
-# IOUT0 and V(RSENSE) are read over the same window, so the resistor's ratio hardly sees
-# the settling of the branch current.
+# IOUT0 and V(RSENSE) are read together at each setting, as the tester reads them.
 ROOM_C = 27.0
 HOT_C = 125.0
 TEST_VDD = 3.3
-INSERTION_FIRST = 40e-6
-INSERTION_WINDOW = 15e-6
-INSERTION_AVERAGE = 5e-6
-TOP = "XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias"
+ROOM_SETTINGS = [(16, 4), (15, 4), (17, 4), (16, 5), (16, 6), (16, 7), (16, 3), (16, 2), (16, 1), (16, 0)]
+HOT_SETTINGS = [(16, 4)]
 
 
-def insertion(env, stem, temp, windows):
-    readings = windowed_run(env, stem, f"production insertion at {temp:g} C", TOP,
-                            [(code, tc, TEST_VDD) for code, tc in windows], [temp], ["vm0"], ["rsense"],
-                            first=INSERTION_FIRST, window=INSERTION_WINDOW, average=INSERTION_AVERAGE)
-    return {setting: readings[temp, index] for index, setting in enumerate(windows)}
-
-
-def production_readings(env, hot=True):
+def production_readings(env):
     """IOUT0 and V(RSENSE) as production test reads them: at 27 C value code 16 at every TC
     code, and codes 15 and 17 at TC code 4; at 125 C codes 16 and 4. Returns
-    {"room": {(code, tc): (iout0, vsense)}, "hot": {...} or None}."""
-    room = [(16, 4), (15, 4), (17, 4), (16, 5), (16, 6), (16, 7), (16, 3), (16, 2), (16, 1), (16, 0)]
-    readings = {"room": insertion(env, "insertion_room", ROOM_C, room), "hot": None}
-    if hot:
-        readings["hot"] = insertion(env, "insertion_hot", HOT_C, [(16, 4)])
-    return readings
+    {"room": {(code, tc): (iout0, vsense)}, "hot": {...}}."""
+    insertions = [("room", ROOM_C, ROOM_SETTINGS), ("hot", HOT_C, HOT_SETTINGS)]
+    points = [(temp, code, tc, TEST_VDD) for _, temp, settings in insertions for code, tc in settings]
+    values = iter(settled_run(env, "insertions", "production insertions at 27 and 125 C", points,
+                              [("iout0", "i(vm0)"), ("vsense", "v(rsense)")]))
+    return {name: {setting: tuple(next(values)) for setting in settings} for name, _, settings in insertions}
 
 
 def production_trim(env):

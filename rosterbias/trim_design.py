@@ -2,7 +2,7 @@
 # (signoff sim signoff/rosterbias.toml model --corner tt). Do not edit; run `make trim-design` again.
 
 # current exponent against R at 27 C and 3.3 V
-ALPHA = 1.56548
+ALPHA = 1.56573
 
 # R_lsb over R(16), switches included
 LSB_FRACTION = 0.01270152
@@ -17,10 +17,10 @@ TC_STEP_PPMK = 44.182
 TC_STEP_SHEET_PPMK = -28.823
 
 # R's 27 to 125 C slope at which the replica's gm holds over temperature, ppm/K
-CENTRE_PPMK = -32.566
+CENTRE_PPMK = -32.124
 
 # V(RSENSE) / IOUT0 at 27 C and 3.3 V, value code 16 and TC code 4, ohm
-SENSE_OHMS = 14233.51
+SENSE_OHMS = 14232.22
 
 # change of R's 27 to 125 C slope for each value code up from 16, ppm/K
 VALUE_SLOPE_PPMK = 0.2427

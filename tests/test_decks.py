@@ -37,7 +37,7 @@ def signoff_netlist(folder, leaves):
 def test_every_leaf_defined_once(tmp_path, leaves):
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
-    deck = bench.top_deck(header, signoff_netlist(tmp_path, leaves), 3.3, "op")
+    deck = bench.settled_deck(header, signoff_netlist(tmp_path, leaves), bench.TOP, [(27, 16, 4, 3.3)], bench.OUTPUTS)
 
     assert definitions(deck) == {leaf: 1 for leaf in bench.LEAVES}
 
@@ -47,7 +47,7 @@ def test_a_listed_leaf_comes_from_the_netlist(tmp_path):
     header.write_text("* models\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt rtrim VDD VSS RTOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0\n* extracted\n.ends\n")
-    deck = bench.top_deck(header, netlist, 3.3, "op")
+    deck = bench.settled_deck(header, netlist, bench.TOP, [(27, 16, 4, 3.3)], bench.OUTPUTS)
 
     assert f"{SPICE / 'rtrim.sp'}" not in deck
     assert f"{SPICE / 'core.sp'}" in deck
