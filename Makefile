@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := core rtrim startup
 PYTHON ?= python3
 
-.PHONY: all tables plots gds rules test pytest signoff crossings trim-mismatch rtrim-netlist trim-design model-records datasheet-plots clean
+.PHONY: all tables plots gds rules test pending pytest signoff crossings trim-mismatch rtrim-netlist trim-design model-records datasheet-plots clean
 
 # MAIN JOB
 all:
@@ -31,7 +31,12 @@ rules: gds
 	$(PYTHON) tools/rules.py $(BLOCKS:%=build/gds/%.gds)
 
 # WHAT CI RUNS
-test: pytest rules signoff
+test: pending pytest rules signoff
+
+# What is not met yet, or not built, printed first so that every CI log carries it.
+pending:
+	@echo "signoff/pending: rows not met yet"
+	@cat signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -5,9 +5,11 @@ Before the corners count as closed, each block's shortest bench ran once at the
 crossings of the specification's ranges that CI does not reach. The runs used the
 configurations in ``crossings/``, with the core, rtrim and the start-up extracted from
 their layouts as in CI. Each command runs every corner of its configuration. The
-figures below come from the runs on commit c5a1bb9, the design with the TC trim (M2 in
-an isolated p-well, 14/6.8 um core units, rtrim with TC groups). The runs of the design
-before it (commit a022df1) are kept under "Before the TC trim".
+figures below come from the runs on commit c3aedbb (the design with the TC trim, M2 in an
+isolated p-well, 14/6.8 um core units and rtrim with TC groups, whose trim, margin, gm,
+compliance and TC benches read operating points) with the four corners added after it in
+``crossings/crossings.toml``; the design is the one of commit c5a1bb9. The runs of the
+design before the TC trim (commit a022df1) are kept under "Before the TC trim".
 
 Corners
 -------
@@ -30,6 +32,16 @@ Corners
      - wcs, bcs
      - 125 C
      - 2.7 V
+   * - ss_bcs_hot_{low,high}
+     - ss
+     - bcs, wcs
+     - 125 C
+     - 2.7 and 3.6 V
+   * - ff_wcs_cold_{low,high}
+     - ff
+     - wcs, bcs
+     - -40 C
+     - 2.7 and 3.6 V
    * - ss_wcs_{cold,hot}_{low,high}
      - ss
      - wcs, wcs
@@ -44,10 +56,8 @@ Corners
 Results
 -------
 
-``make crossings`` ran the seven commands below on c5a1bb9 beside the planted faults of a
-CI run. The figures are worst values over the corners named. ``make crossings`` was
-stopped for time after its second command, so the release, trim, margin, gm and tc
-commands were not run on c5a1bb9; they stay listed in ``signoff/pending``.
+``make crossings`` ran the seven commands below on c3aedbb with the 14 corners, in 350 s
+on 8 cores, with nothing beside it. The figures are worst values over the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -58,18 +68,37 @@ commands were not run on c5a1bb9; they stay listed in ``signoff/pending``.
      - Where
    * - core: ``signoff sim crossings/crossings.toml ramp``
      - output error after a 1 us ramp, mid code, untrimmed (row ``function``, 40%)
-     - 44.4%, missed; 24.5% low at ss_wcs cold; 11.7% at ff_hot_low; 3.3% at
-       ss_cold_high
-     - ff_bcs_hot_high (44.3% at ff_bcs_hot_low)
+     - 55.5%, missed; 44.4% at ff_bcs_hot_high, also missed; 29.7% low at
+       ff_wcs_cold_low; 24.5% low at ss_wcs_cold_low; 3.3% at ss_cold_high
+     - ss_bcs_hot_high (55.4% at ss_bcs_hot_low)
    * - mirror: ``signoff sim crossings/crossings.toml compliance``
      - output change for 0.3 V to VDD - 0.8 V (row ``compliance``, 1%)
-     - 0.032% at eight corners; at ff_bcs_cold_low and ff_bcs_cold_high the run
-       failed ("Transient op failed, timestep too small"), a miss
-     - ss_wcs_cold_high
-   * - start-up, rtrim, core and mirror: the release, trim, margin, gm and tc commands
-     - not run on c5a1bb9 (stopped for time)
-     -
-     -
+     - 0.033%, every corner run (the windowed deck had failed to start at
+       ff_bcs_cold_low and ff_bcs_cold_high on c5a1bb9)
+     - ff_wcs_cold_high
+   * - start-up: ``signoff sim crossings/crossings.toml release``
+     - core branch current at release (row ``release_threshold``, 0.1 to 1.85 uA)
+     - 0.390 to 1.315 uA
+     - ss_wcs_cold_low, ff_wcs_cold_high
+   * - rtrim: ``signoff sim crossings/crossings.toml trim``
+     - worst output at the picked codes, 27 C and 3.3 V (row ``iout_trimmed``, 3%)
+     - 0.75%; value codes 9 to 24, TC codes 4 and 5
+     - ff_bcs
+   * - core: ``signoff sim crossings/crossings.toml margin``
+     - least saturation margin, -40 and 125 C, 2.7 and 3.6 V (row ``saturation_margin``,
+       50 mV)
+     - 72.3 mV, M4 (drain X4, gate PG, source VDD) at -40 C and 2.7 V
+     - ss with rppd bcs
+   * - core: ``signoff sim crossings/crossings.toml gm``
+     - replica gm from -40 to 125 C at the picked codes (row ``gm_tc_trimmed``, 1.5%)
+     - 0.55%
+     - ff with rppd wcs
+   * - rtrim: ``signoff sim crossings/crossings.toml tc``
+     - R's slope range from TC code 4 (rows ``tc_range_up`` and ``tc_range_down``,
+       120 ppm/K) and its steps
+     - at least 123.4 ppm/K up and 160.5 down; steps 39.7 to 47.2 ppm/K, rising
+       with every code
+     - rppd wcs
 
 The trim, margin and gm benches trim at 27 C and 3.3 V (and at 125 C for the TC code)
 and then run their own temperatures and supplies, so their figures depend on the process
@@ -78,13 +107,32 @@ and rppd pair only.
 The case that missed
 --------------------
 
-Fast MOS with rppd bcs at 125 C puts the untrimmed mid-code output at 14.44 uA, 44.4%
-above 10 uA, against the 40% of row ``function``, and slow MOS with rppd wcs at -40 C
-puts it 24.5% low. The spread from one end to the other is a ratio of 1.91, against
-1.84 before the TC trim. Centred alone it would fit within +-38%, but row
-``function_tt`` holds the mid code at tt within 5% (it reads 2.2% low), and with tt at
-5% low the fast end still reads 40.3%. The untrimmed spread itself must shrink, so the
-case stays in ``signoff/pending`` and in this command.
+Slow MOS with rppd bcs at 125 C puts the untrimmed mid-code output at 15.55 uA, 55.5%
+above 10 uA, against the 40% of row ``function``; fast MOS with rppd bcs at 125 C reads
+44.4%. The low end is fast MOS with rppd wcs at -40 C, 29.7% low, so the spread from one
+end to the other is a ratio of 2.21. Four things stack at the high end: rppd bcs (the
+sheet about 8% low, and the current goes with R to the power -1.57), the slow MOS (7%
+more current than the fast at the same rppd and temperature, 9.667 against 8.982 uA at
+-40 C), and the rise from 27 to 125 C (1.34 at tt), which is what holds gm: the current
+follows 1/mobility so that gm stays within 0.55% over temperature. Centred alone the
+spread would fit within +-40% (2.21 is under 1.4 / 0.6), but the whole 40% window sits
+around a typical mid code that row ``function_tt`` holds within 5% of 10 uA: with tt at
+5% low the slow hot end would still read about 51% high. The spread must shrink, and
+its largest part, the temperature rise, is the constant-gm function itself.
+
+Recentring was tried on this design as one value code: the mid code read at code 15,
+which is R(16) made one value step longer. tt then reads 9.539 uA, 4.6% low (the trim
+bench's settled reading at tt), and the ramp command's deck at code 15 read 40.8% at
+ff_bcs_hot_high and 26.4% low at ss_wcs_cold_low (run by hand on that run's folders).
+A longer R(16) also takes the span below code 16 under the 25% of row
+``trim_span_down`` unless the value step grows past the 2.6% of ``trim_step_max``
+(2.56% now). The case stays in ``signoff/pending`` and in this command.
+
+Before this design, two attempts brought the same row under 40% at ff_bcs_hot (see
+doc/notes.rst, "Untrimmed current at ff with rppd bcs, 125 C"): a 1:1.95 mirror, taken
+back because the specification describes 1:2, and a longer rtrim strip, which stood
+until the TC trim raised the spread from 1.84 to 1.91. The slow-MOS, low-rppd corner at
+125 C was not among the crossings then.
 
 Before the TC trim
 ------------------
@@ -97,13 +145,12 @@ Trim with mismatch at the corners
 ---------------------------------
 
 ``make trim-mismatch`` runs the trim bench with the 30 fixed mismatch seeds at ss_cold
-and ff_hot (``crossings/mismatch.toml``), one corner a call. It ran on c5a1bb9 in 35
-minutes beside
-the planted faults of a CI run and ``make crossings``. Each seed runs both production
-insertions at its corner's process and rppd pair, picks the value and TC codes, and
-reads all four outputs at the picked codes at 27 C and 3.3 V; the figure is the worst
-output's error against 10 uA (row ``iout_trimmed_mismatch``, 3%, where CI runs it at
-tt).
+and ff_hot (``crossings/mismatch.toml``), one corner a call. It ran on c3aedbb in 131 s
+on 8 cores, with nothing beside it (35 minutes on c5a1bb9 with windowed readings). Each
+seed runs both production insertions at its corner's process and rppd pair, picks the
+value and TC codes, and reads all four outputs at the picked codes at 27 C and 3.3 V; the
+figure is the worst output's error against 10 uA (row ``iout_trimmed_mismatch``, 3%, where
+CI runs it at tt).
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +173,6 @@ tt).
 
 All 60 runs trimmed, with the output rising from code 15 to 17, and none missed 3%.
 With mismatch, the resistor slope that the procedure reads spreads with a sigma of
-10 ppm/K at ss_cold (from -64.6 to -14.6 ppm/K), because the mirror's mismatch moves
+10 ppm/K at ss_cold (from -64.6 to -14.5 ppm/K), because the mirror's mismatch moves
 with temperature and V(RSENSE) / IOUT0 carries the mirror ratio. That is a quarter of a
 TC step, and the TC code picked moved between 3 and 4.
