@@ -118,7 +118,11 @@ follows 1/mobility so that gm stays within 0.55% over temperature. Centred alone
 spread would fit within +-40% (2.21 is under 1.4 / 0.6), but the whole 40% window sits
 around a typical mid code that row ``function_tt`` holds within 5% of 10 uA: with tt at
 5% low the slow hot end would still read about 51% high. The spread must shrink, and
-its largest part, the temperature rise, is the constant-gm function itself.
+its largest part, the temperature rise, is the constant-gm function itself. Even typical
+MOS would not fit: with tt 5% low, the rise from 27 to 125 C at tt (13.097 against
+9.783 uA in the trim bench's settled readings, a ratio of 1.339) and rppd bcs (about
+1.13, the square root of the 1.277 between bcs and wcs at ff, -40 C) give
+0.95 x 1.339 x 1.13 = 1.44 of 10 uA at 125 C.
 
 Recentring was tried on this design as one value code: the mid code read at code 15,
 which is R(16) made one value step longer. tt then reads 9.539 uA, 4.6% low (the trim

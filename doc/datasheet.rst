@@ -69,7 +69,7 @@ Operating conditions
 Figures
 -------
 
-Every figure below comes from the ``.ci/run`` of commit c5a1bb9 on a clean clone (CI in
+Every figure below comes from the ``.ci/run`` of commit 12145d6 on a clean clone (CI in
 the Run column), from its ``signoff run signoff/rosterbias.toml``, unless the Run column
 names another run. Where a corner is named, the value is the worst over tt (3.3 V, 27 C),
 ss_cold (ss, rppd bcs, 2.7 V, -40 C) and ff_hot (ff, rppd wcs, 3.6 V, 125 C). In the
@@ -169,7 +169,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Output change for 0.3 V to VDD - 0.8 V at 2.7 V (``compliance``)
      - 1%
-     - 0.0038%
+     - 0.0035%
      - ff_hot
      - drawn
      - CI
@@ -205,8 +205,9 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - The same at the crossings of process, rppd, temperature and supply
      - 40%
-     - 44.4%, missed (in ``signoff/pending``); 24.5% low at the other end
-     - ff with rppd bcs, 125 C, 3.6 V; ss with rppd wcs, -40 C
+     - 55.5%, missed (in ``signoff/pending``); 44.4% at ff with rppd bcs, 125 C, also
+       missed; 29.7% low at the other end
+     - ss with rppd bcs, 125 C, 3.6 V; ff with rppd wcs, -40 C, 2.7 V
      - drawn
      - ``make crossings`` (doc/crossings.rst)
    * - Core ripple over the last 50 us of the 1 ms ramp (``release_stability``)
@@ -235,14 +236,14 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Model against transistors on output current (``model_agreement``)
      - 2%
-     - 0.58%
-     - ff_hot (0.44% tt, 0.36% ss_cold)
+     - 0.54%
+     - ff_hot (0.40% tt, 0.33% ss_cold)
      - model and drawn
      - CI
    * - Model against transistors on the replica's gm
      -
-     - 0.56%
-     - ss_cold (0.51% tt, 0.52% ff_hot)
+     - 0.55%
+     - ss_cold (0.42% tt, 0.37% ff_hot)
      - model and drawn
      - CI
    * - Output error against code, every 5 C and three supplies; gm against temperature at every TC code
@@ -265,7 +266,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Compliance at code 31, 125 C, 2.7 V (own row ``compliance_trimmed_hot``)
      - 1%
-     - 0.0057%
+     - 0.0044%
      - ss_cold
      - drawn
      - CI
@@ -337,11 +338,11 @@ span more than 120 ppm/K either side of code 4 at every rppd corner. The value s
 built from units that carry the centre's slope, so the value code hardly moves the slope
 that the TC code was picked for. R(code) falls by one R_lsb, 1.270% of R(16), for each
 value code up, with a seventh of a unit more below code 16, and the current goes as R to
-the power -1.565 at tt and 27 C, which makes each value step about 2% of the output.
+the power -1.566 at tt and 27 C, which makes each value step about 2% of the output.
 
 The core's M2 sits in an isolated p-well whose body is its source, so the devices' own
 share of gm's slope is about -45 ppm/K at every process corner, and a resistor slope of
--32.6 ppm/K from 27 to 125 C at tt (the design centre, CENTRE_PPMK) holds the replica's gm over
+-32.1 ppm/K from 27 to 125 C at tt (the design centre, CENTRE_PPMK) holds the replica's gm over
 temperature.
 
 Production trim, with two insertions:
@@ -366,7 +367,9 @@ Production trim, with two insertions:
 
 The codes that it picks are simulated on transistors at every corner by the trim and gm
 benches, which run both insertions through the same module, and with 30 mismatch seeds at
-tt in CI and at ss_cold and ff_hot by ``make trim-mismatch`` (doc/crossings.rst).
+tt in CI and at ss_cold and ff_hot by ``make trim-mismatch`` (doc/crossings.rst). Like a
+tester, which reads a settled part, those benches read each setting as an operating point
+started from the running state (doc/notes.rst, "Readings from operating points").
 
 Model
 -----
@@ -392,7 +395,9 @@ where the replica's gm is read too; code 20 at 2.7, 3.3 and 3.6 V for the supply
 .noise run of IOUT0 at code 16 from 1 Hz to 100 kHz. It then simulates the whole macro at
 value codes 0, 8, 16, 24 and 31 at TC code 4 at -40, 0, 85 and 125 C, and at codes 0, 16
 and 31 at TC codes 0 and 7 at -40 and 125 C, each at 2.7 and 3.6 V, none of which a fit
-used, and compares every output and the replica's gm with the model.
+used, and compares every output and the replica's gm with the model. Each point of the
+core sweep and of the grid is an operating point started from the running state, and
+rtrim alone is read at operating points with a 5 uA test current.
 
 The fitted parameters at each corner, as the model bench printed them in the CI run
 named under Figures:
@@ -476,7 +481,7 @@ named under Figures:
      - A
      - 4.896e-06
      - 5.78e-06
-     - 4.195e-06
+     - 4.196e-06
      - core sweep: branch current at r_ref and 27 C
    * - r_ref
      - ohm
@@ -486,27 +491,27 @@ named under Figures:
      - R(16, TC 4) of the fitted rtrim at 27 C and 3.3 V
    * - alpha0
      - 1
-     - 1.565
+     - 1.566
      - 1.587
-     - 1.544
+     - 1.545
      - core sweep: current exponent against R at 27 C
    * - alpha1
      - 1/K
-     - 0.0001319
-     - 0.0002038
-     - 6.405e-05
+     - 0.0001332
+     - 0.0002044
+     - 6.579e-05
      - core sweep: change of the exponent with temperature
    * - beta
      - 1
-     - 0.8364
-     - 0.8396
-     - 0.8359
+     - 0.8365
+     - 0.8397
+     - 0.836
      - core sweep: current exponent against absolute temperature at 27 C
    * - beta2
      - 1
-     - 0.6534
+     - 0.6536
      - 0.6818
-     - 0.6223
+     - 0.6224
      - core sweep: change of that exponent with the log of absolute temperature
    * - mirror_ratio
      - 1
@@ -516,15 +521,15 @@ named under Figures:
      - core sweep: IOUT0 over the branch current through rtrim at 3.3 V
    * - supply_coefficient
      - 1/V
-     - -0.0008669
-     - -0.0009185
-     - -0.001689
+     - -0.0001699
+     - -0.0005426
+     - -0.0004837
      - supply sweep: relative change of IOUT0 against VDD
    * - gm_ref
      - 1/V
      - 7.733
      - 7.553
-     - 7.931
+     - 7.93
      - gm sweep: the replica's gm over IOUT0 at 10 uA and 27 C
    * - gm_heat
      - 1
@@ -534,7 +539,7 @@ named under Figures:
      - gm sweep: exponent of gm / IOUT0 against absolute temperature
    * - gm_heat2
      - 1
-     - -0.4456
+     - -0.4457
      - -0.4527
      - -0.439
      - gm sweep: change of that exponent with the log of absolute temperature
@@ -632,7 +637,9 @@ Integration notes
   isolated p-wells of M2 (on RTOP, against their nBuLay and NWell ring on VDD) are added
   from the kit's isolbox model at their drawn size.
 - The untrimmed current spreads over process, rppd and temperature (doc/crossings.rst),
-  so a part must be trimmed before its accuracy rows hold. A part trimmed at 27 C alone
+  from 29.7% below 10 uA (ff with rppd wcs, -40 C) to 55.5% above it (ss with rppd bcs,
+  125 C), so a part must be trimmed before its accuracy rows hold, and a next stage
+  that runs before trim must take that range. A part trimmed at 27 C alone
   keeps TC code 4, whose gm holds within 0.55% over -40 to 125 C at value code 16 at
   the three corners in the model fits of the CI run; the kit's corners vary no
   temperature coefficient, and the hot insertion trims each part's own resistor slope.

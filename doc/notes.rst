@@ -384,9 +384,10 @@ runs as slow, so the solver is held by its error control, not by the limit.
 
 The ``.ci/run`` on a clean clone of c5a1bb9 passed in 72 minutes: 44 minutes of rows, then
 24 minutes of planted faults, during which ``make crossings`` and ``make trim-mismatch``
-ran beside it. The time stays in ``signoff/pending``. The levers left are fewer or
-shorter insertion windows (a TC code moves R at tt by 0.002%, so its window settles at
-once), the grid of the model bench, and an rtrim layout with fewer internal nodes.
+ran beside it. The levers then seen were fewer or shorter insertion windows (a TC code
+moves R at tt by 0.002%, so its window settles at once), the grid of the model bench, and
+an rtrim layout with fewer internal nodes. Reading operating points in place of windows
+did more than any of them (see "Readings from operating points").
 
 Running state after the pin change
 ----------------------------------
@@ -473,3 +474,8 @@ for up to 7 minutes a case. A core still dead after the 1 us ramp has failed row
 startup_time already, so the startup bench now stops there and prints that ramp's
 figures (startup_us = 101). The fault's six cases then took 18 to 123 s each, and the
 row still failed at every one.
+
+With the settled readings, the compliance bench as operating points and the start-up
+bench's stop, ``.ci/run`` on a clean clone of 12145d6 with an empty HOME passed in 908 s
+(15 minutes) on 8 cores: 599 s of rows and 228 s of planted faults in the rosterbias
+configuration, and SIGNOFF PASS in all four configurations.

@@ -40,13 +40,11 @@ start-up.
 ## Results
 
 The core, rtrim and the start-up are drawn (see Layout below). Every figure of the tables
-comes from the `signoff run signoff/rosterbias.toml` that `.ci/run` made on commit c5a1bb9
+comes from the `signoff run signoff/rosterbias.toml` that `.ci/run` made on commit 12145d6
 on a clean clone (its table is build/signoff/rosterbias/spec/table.md; every configuration
 ended in SIGNOFF PASS, all 421 tests passed and the rule script passed. The whole of
-`.ci/run` took 72 minutes on 8 cores, far over the 30 minutes that it should take: the
-rows alone took 44 minutes, and the planted faults 24 minutes with `make crossings` and
-`make trim-mismatch` running beside them; see doc/notes.rst, "Sign-off time with the TC
-trim"). In
+`.ci/run` took 15 minutes on 8 cores with an empty HOME: 10 minutes of rows and 4 of
+planted faults; see doc/notes.rst, "Readings from operating points"). In
 that run those three leaves are the netlists that Magic extracted from their layouts, with
 wiring capacitance; the mirror and the routes between the blocks are schematic with
 estimated wire loads, and the isolated wells' junctions come from the kit's isolbox model.
@@ -64,7 +62,7 @@ corner, source and run, the model's parameters and the main curves.
 | Output error at the codes the production trim picks (iout_trimmed) | 3% | 0.50% | ss_cold, codes 9 and 4, trimmed at 27 C, 3.3 V | drawn leaves, mirror schematic |
 | The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.25% | tt, seed 17 | drawn leaves, mirror schematic |
 | Output change over 2.7 to 3.6 V (line) | 2% | 0.10% | ff_hot | drawn leaves, mirror schematic |
-| Output change for 0.3 V to VDD - 0.8 V at 2.7 V (compliance) | 1% | 0.0038% | ff_hot | drawn leaves, mirror schematic |
+| Output change for 0.3 V to VDD - 0.8 V at 2.7 V (compliance) | 1% | 0.0035% | ff_hot | drawn leaves, mirror schematic |
 | Supply current less the four outputs (supply_current) | 35 uA | 9.8 uA | tt | drawn leaves, mirror schematic |
 | Replica gm drift over -40 to 125 C at the picked codes (gm_drift) | 10% | 0.55% | ff_hot | drawn leaves, mirror schematic |
 | Core at 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (startup_time) | 20 us | 7.2 us | ss_cold, 125 C | drawn leaves, mirror schematic |
@@ -72,7 +70,7 @@ corner, source and run, the model's parameters and the main curves.
 | Core ripple over the last 50 us of the 1 ms ramp run (release_stability) | 1% | 4e-6 % | ss_cold, 125 C | drawn leaves, mirror schematic |
 | Output noise at 1 kHz, from .noise (noise_stretch, stretch) | 20 pA/rtHz | 14.8 pA/rtHz | ff_hot | drawn leaves, mirror schematic |
 | gm drift, stretch goal (gm_drift_stretch) | 5% | 0.55% | ff_hot | drawn leaves, mirror schematic |
-| Python model against transistors on output current (model_agreement) | 2% | 0.58% | ff_hot | model, fitted in the same run on the drawn leaves and the schematic mirror |
+| Python model against transistors on output current (model_agreement) | 2% | 0.54% | ff_hot | model, fitted in the same run on the drawn leaves and the schematic mirror |
 
 Each drawn leaf also has a configuration of its own, in which that leaf alone is extracted
 and the other blocks are schematic. In the same CI run, core.toml, rtrim.toml and
@@ -85,7 +83,7 @@ doc/design_review.rst), from the same run:
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Core branch current that releases the start-up (release_threshold) | 0.1 to 1.85 uA | 0.390 to 1.315 uA | ss_cold and ff_hot, -40 C | drawn core and start-up |
-| Compliance at code 31, 125 C, 2.7 V (compliance_trimmed_hot) | 1% | 0.0057% | ss_cold | drawn leaves, mirror schematic |
+| Compliance at code 31, 125 C, 2.7 V (compliance_trimmed_hot) | 1% | 0.0044% | ss_cold | drawn leaves, mirror schematic |
 | Line at codes 0 and 31 (line_code_ends) | 2% | 0.15% | ff_hot, code 31 | drawn leaves, mirror schematic |
 | Least step between neighbouring codes, tt (trim_step_min) | at least 1.5% | 1.63% | tt | drawn leaves, mirror schematic |
 | Greatest step between neighbouring codes, tt (trim_step_max) | 2.6% | 2.56% | tt | drawn leaves, mirror schematic |
@@ -116,13 +114,14 @@ module's doubled value step, inverted value sign and doubled TC step, rtrim's sw
 value bits, the start-up's cut path (caught twice) and one mirror unit off.
 
 The runs outside CI, at the crossings of the ranges and with mismatch at ss_cold and
-ff_hot, are recorded in doc/crossings.rst. The untrimmed mid-code output reaches 44.4%
-above 10 uA at ff with rppd bcs, 125 C, which misses the 40% of row function, and with
-mismatch the trimmed error was at most 1.45% (seed 23) at ss_cold and 1.43% (seed 3) at
-ff_hot.
-`signoff/pending` holds what is not met or not run yet: the untrimmed output at one
-crossing of the ranges (44.4% against 40% at ff with rppd bcs, 125 C), the CI time, and
-the crossing runs that failed or were not run on this design.
+ff_hot, are recorded in doc/crossings.rst. The untrimmed mid-code output reaches 55.5%
+above 10 uA at ss with rppd bcs, 125 C, and 44.4% at ff with rppd bcs, 125 C, which miss
+the 40% of row function; every other crossing figure met its row. With mismatch the
+trimmed error was at most 1.45% (seed 23) at ss_cold and 1.43% (seed 3) at ff_hot.
+`signoff/pending` holds what is not met yet, and `make test` prints it first: the
+untrimmed output at those crossings of the ranges. With row function_tt holding tt
+within 5% of 10 uA, the slow, low-rppd, hot end would still read about 51% high, and the
+largest part of the spread is the rise of the current with temperature that holds gm.
 
 ## Pins
 
@@ -144,8 +143,8 @@ that slope to the design centre, then the value code from the 27 C reading at th
 code, inverting the current against code in the resistance domain, and repeats both
 until neither moves. The value step, the excess below code 16, the current exponent, the
 TC step and the centre come from the model fit at tt: `tools/trim_design.py` writes them
-into `rosterbias/trim_design.py` (R_lsb 1.270% of R(16), excess 0.364%, exponent -1.565,
-TC step 44.2 ppm/K, centre -32.6 ppm/K from 27 to 125 C). The datasheet,
+into `rosterbias/trim_design.py` (R_lsb 1.270% of R(16), excess 0.364%, exponent -1.566,
+TC step 44.2 ppm/K, centre -32.1 ppm/K from 27 to 125 C). The datasheet,
 doc/datasheet.rst, gives the production procedure and the integration notes.
 
 The design has no logic. The trim code arrives on static pins, so there is no RTL, no RTL
