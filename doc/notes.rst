@@ -437,7 +437,8 @@ seeds (24 runs), were made with each shunt:
   (9.78389 against 9.78313 uA at tt, code 16);
 - ``rshunt=1e13``: all 24 ran in 13 to 29 s with no failed gmin stepping, and IOUT0 read
   within 0.001% of the settled transient (9.78320 against 9.78313 uA at tt, 8.38422
-  against 8.38414 uA at ff_hot, 9.50455 against 9.50448 uA at seed 17).
+  against 8.38414 uA at ff_hot, 9.50455 against 9.50448 uA at seed 17). In the codes
+  bench at tt, code 0 read 7.31884 uA against the transient's 7.31876 uA, 0.0011% high.
 
 The benches use ``rshunt=1e13``, and a log that shows failed source stepping, the sign of
 that fallback, now voids the run. Each bench's floor still catches a core that lands dead.

@@ -88,7 +88,7 @@ set num_threads=1
 # A tester reads a part that has settled, so every reading is an operating point. Each one
 # starts from the running state of benches/running_state.inc, and a core that lands dead
 # falls under its bench's floor. The extracted rtrim's operating point needs a 10 Tohm shunt
-# on every node, which moves IOUT0 by under 0.001% (doc/notes.rst, "Readings from operating
+# on every node, which moves IOUT0 by about 0.001% (doc/notes.rst, "Readings from operating
 # points").
 FIXTURES = ROOT / "benches"
 SHUNT = ".option rshunt=1e13"
