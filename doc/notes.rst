@@ -465,13 +465,13 @@ readings (compliance still windowed) passed with its rows in 697 s on 8 cores, a
 2661 s in the CI run of c5a1bb9. Summed over runs, the start-up bench now led with 1552 s,
 then compliance 970, the model 694, codes 469, dc 438 and trim (37 runs) 589.
 
-Planted start-up fault ran for 20 minutes
------------------------------------------
+Planted start-up fault ran a dead core to the end
+-------------------------------------------------
 
 The same run spent 1258 s on its planted faults, nearly all in the cut start-up path,
 whose six startup cases signoff runs one after another. With no start-up the core never
 starts, and each case ran both ramps to their ends, 1.1 ms of a dead core at reltol=1e-5,
-for up to 7 minutes a case. A core still dead after the 1 us ramp has failed row
+for up to 9 minutes a case (559 s at tt and 125 C in a run of c5a1bb9). A core still dead after the 1 us ramp has failed row
 startup_time already, so the startup bench now stops there and prints that ramp's
 figures (startup_us = 101). The fault's six cases then took 18 to 123 s each, and the
 row still failed at every one.
