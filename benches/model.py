@@ -153,7 +153,7 @@ def main():
         running = running and min(outputs) > bench.OUTPUT_FLOOR
         worst = max(worst, error)
         worst_gm = max(worst_gm, abs(transconductance / predicted_gm - 1) * 100)
-    running = running and min(point[3] for point in core_points) > bench.OUTPUT_FLOOR
+    running = running and min(point[3] for point in core_points + supply_points) > bench.OUTPUT_FLOOR
 
     # DEAD CORE FLOOR
     if not running:

@@ -230,7 +230,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Least step at every corner (own rows ``trim_monotonic``, ``trim_monotonic_tc_ends``)
      - at least 1%
-     - 1.56%
+     - 1.57%
      - ff_hot, TC 0
      - drawn
      - CI

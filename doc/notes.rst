@@ -423,7 +423,9 @@ Those benches now read an operating point at each setting (``settled_run`` in
 ``rosterbias/bench.py``; a loop of ``alterparam``, ``reset`` and ``op`` in
 ``benches/codes.sp``), each started from ``running_state.inc``, so that no start-up and
 no settling is simulated. The start-up itself stays with the ramp, startup and release
-benches, which exist for it.
+benches, which exist for it, and the dc bench keeps its supply steps in one transient
+(48 s a run), so that one bench still reads a settled output that no operating point
+chose.
 
 On the drawn leaves the operating point hung or landed wrong without help, as the TC
 bench did (see "Operating point of the extracted rtrim"). Runs of 14 operating points,

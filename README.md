@@ -89,7 +89,7 @@ doc/design_review.rst), from the same run:
 | Greatest step between neighbouring codes, tt (trim_step_max) | 2.6% | 2.56% | tt | drawn leaves, mirror schematic |
 | Least step at every corner (trim_monotonic) | at least 1% | 1.61% | ff_hot | drawn leaves, mirror schematic |
 | IOUT0 at code 0 below code 16, tt (trim_span_down) | at least 25% | 25.2% | tt | drawn leaves, mirror schematic |
-| IOUT0 at code 31 above code 16, tt (trim_span_up) | at least 30% | 39.5% | tt | drawn leaves, mirror schematic |
+| IOUT0 at code 31 above code 16, tt (trim_span_up) | at least 30% | 39.4% | tt | drawn leaves, mirror schematic |
 | Least Vds less vdss of any core or mirror device at the picked codes, -40 and 125 C, 2.7 and 3.6 V (saturation_margin) | at least 50 mV | 72.3 mV, M4 | ss_cold, -40 C, 2.7 V | drawn leaves, mirror schematic |
 | PWD falls a supply ramp (release_count) | at most 1 | 1 | every corner | drawn leaves, mirror schematic |
 
@@ -106,7 +106,7 @@ The TC trim's rows, from the same run:
 | 27 C resistance over the TC codes against TC code 4, tt (tc_swap_low, tc_swap_high) | -0.78% to +0.40% | -0.002% to +0.002% | tt | drawn rtrim |
 | Change of R's slope between value codes 0 and 31 (value_slope_shift) | 15 ppm/K | 11.7 ppm/K | ss_cold | drawn rtrim |
 | Output error at forced TC codes 0 and 7 (iout_trimmed_tc_ends) | 3% | 1.29% | ff_hot, TC 0 | drawn leaves, mirror schematic |
-| Value steps, spans and monotonic at TC codes 0 and 7 (trim_*_tc_ends) | as the rows above | 1.63% to 2.56%, 25.19% and 39.45% at tt; 1.56% least step | tt; ff_hot, TC 0 | drawn leaves, mirror schematic |
+| Value steps, spans and monotonic at TC codes 0 and 7 (trim_*_tc_ends) | as the rows above | 1.63% to 2.56%, 25.19% and 39.45% at tt; 1.57% least step | tt; ff_hot, TC 0 | drawn leaves, mirror schematic |
 | Saturation margin at forced TC codes 0 and 7 (saturation_margin_tc_ends) | at least 50 mV | 63.2 mV | ff_hot, TC 7 | drawn leaves, mirror schematic |
 
 The seven planted faults of the configuration were all caught in that run: the trim
