@@ -1,22 +1,35 @@
 CONFIG := signoff/rosterbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := core rtrim startup
-PYTHON ?= python3
+
+# PYTHON ENVIRONMENT
+# The packages of requirements.txt live in a virtual environment under build/, made when it is
+# missing, because a Debian system Python refuses pip outside one. Its bin/ comes first on the
+# PATH, so the benches and builds that signoff starts as python3 run in it too.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all tables plots gds rules test pending pytest signoff crossings trim-mismatch rtrim-netlist trim-design model-records datasheet-plots clean
 
 # MAIN JOB
-all:
+# It simulates the drawn leaves, so their layouts are built first.
+all: gds
 	signoff sim $(CONFIG) ramp --corner tt
 	signoff sim $(CONFIG) dc --corner tt
 
-tables:
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+tables: $(VENV)/ready
 	$(PYTHON) tools/gmid.py --out tables
 
 plots: datasheet-plots
 
 # rtrim's netlist, typed out by its design tool.
-rtrim-netlist:
+rtrim-netlist: $(VENV)/ready
 	$(PYTHON) tools/rtrim_units.py netlist
 
 # The trim module's parameters, from the model fit at tt.
@@ -24,7 +37,7 @@ trim-design: gds
 	$(PYTHON) tools/trim_design.py --out rosterbias/trim_design.py
 
 # LAYOUT
-gds:
+gds: $(VENV)/ready
 	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 rules: gds
@@ -38,7 +51,7 @@ pending:
 	@echo "signoff/pending: rows not met yet"
 	@cat signoff/pending
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
 # Every configuration runs, and any FAIL or ERROR fails the target at the end.
@@ -46,7 +59,7 @@ signoff: gds
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # OUTSIDE CI
-crossings:
+crossings: gds
 	signoff sim crossings/crossings.toml ramp
 	signoff sim crossings/crossings.toml compliance
 	signoff sim crossings/crossings.toml release
@@ -58,7 +71,7 @@ crossings:
 # signoff runs the samples at one corner a call, in one run folder, so each corner is run
 # and its three worst seeds printed before the next call reuses the folder.
 MISMATCH_RUNS = build/signoff/mismatch.sim.trim/spec/trim
-trim-mismatch:
+trim-mismatch: gds
 	for corner in ss_cold ff_hot; do \
 	  signoff sim crossings/mismatch.toml trim --samples 30 --corner $$corner || exit 1; \
 	  for run in $(MISMATCH_RUNS)/$${corner}_sample_*; do \
