@@ -40,13 +40,14 @@ THICKGATEOX = kit.THICKGATEOX
 UNIT_GAP = 1.5              # Activ to Activ in a row
 WELL_MARGIN = 0.8           # N+ Activ to a ring's NWell, at least 0.62 in thick oxide (NW.d1)
 RING = 1.4                  # NWell ring side
-RING_TIED = 2.3             # ring side that holds the VDD tie, which NWell encloses by 0.62 (NW.e1)
+RING_TIED = 2.3             # ring side that holds the ring's tie, which NWell encloses by 0.62 (NW.e1)
 BURIED_INSET = 0.4          # nBuLay edge inside the ring, 1.0 um from outside N+ (NBL.e)
 CASCODE_Y = 10.0
 LINK_Y = 9.3
 WELL_TIE_Y = -2.8           # RTOP in the wells, VSS under M1
 WELL_BOTTOM = -4.0
-VDD_TIE_Y = WELL_BOTTOM - RING_TIED + 1.15
+RING_TIE_Y = WELL_BOTTOM - RING_TIED + 1.15
+RTOP_Y = 3.5                # RTOP bus over M2's sources
 BOTTOM_TIE_Y = -7.5
 STRAP_X = 55.5              # VSS strap joining the tie rows, left of the trunks
 PMOS_PITCH = 17.0
@@ -146,7 +147,7 @@ def trunk(net, ys, reach):
 
 
 def isolated_well(x0, x1, top):
-    """NWell ring on nBuLay round the p-well from (x0, WELL_BOTTOM) to (x1, top), with the VDD tie along its bottom side."""
+    """NWell ring on nBuLay round the p-well from (x0, WELL_BOTTOM) to (x1, top), with its tie along its bottom side."""
     bottom = WELL_BOTTOM - RING_TIED
     box(NWELL, x0 - RING, bottom, x1 + RING, WELL_BOTTOM)
     box(NWELL, x0 - RING, top, x1 + RING, top + RING)
@@ -154,7 +155,7 @@ def isolated_well(x0, x1, top):
     box(NWELL, x1, bottom, x1 + RING, top + RING)
     box(NBULAY, x0 - RING + BURIED_INSET, bottom + BURIED_INSET, x1 + RING - BURIED_INSET, top + RING - BURIED_INSET)
     tie_left, tie_right = x0 - RING + 0.75, x1 + RING - 0.75
-    place(kit.pcell("ntap1", w=f"{tie_right - tie_left:.2f}u", l="1u"), tie_left, VDD_TIE_Y - 0.5)
+    place(kit.pcell("ntap1", w=f"{tie_right - tie_left:.2f}u", l="1u"), tie_left, RING_TIE_Y - 0.5)
 
     # RTOP tie
     place(kit.pcell("ptap1", w=f"{x1 - x0 - 1.4:.2f}u", l="1u"), x0 + 0.7, WELL_TIE_Y - 0.5)
@@ -216,10 +217,13 @@ isolated_well(well_left, well_right, unit_height + 0.7)
 for column in (row_a[0], row_a[-1]):
     tie_dummy(column, 0.3, WELL_TIE_Y)
 
-# ring ties to VDD, up the left side
-box(METAL1, -ring_inner - 1.0, VDD_TIE_Y - 0.25, ring_inner + 1.0, VDD_TIE_Y + 0.25)
-box(METAL1, -53.0, VDD_TIE_Y - 0.25, -ring_outer + 1.0, VDD_TIE_Y + 0.25)
-box(METAL1, -53.0, VDD_TIE_Y - 0.25, -52.2, 28.6)
+# ring ties to RTOP, up the left side to its bus
+# Both rings and their nBuLay sit on RTOP with the p-wells, so no junction couples the supply
+# into the core resistor (doc/notes.rst, "Tie of M2's isolated wells").
+tie_x = -ring_outer - 1.05
+box(METAL1, -ring_inner - 1.0, RING_TIE_Y - 0.25, ring_inner + 1.0, RING_TIE_Y + 0.25)
+box(METAL1, tie_x - 0.25, RING_TIE_Y - 0.25, -ring_outer + 1.0, RING_TIE_Y + 0.25)
+box(METAL1, tie_x - 0.25, RING_TIE_Y - 0.25, tie_x + 0.25, RTOP_Y + 0.25)
 
 # substrate ties
 place(kit.pcell("ptap1", w=f"{2 * ring_inner - 1.4:.2f}u", l="1u"), -ring_inner + 0.7, WELL_TIE_Y - 0.5)
@@ -241,8 +245,7 @@ gate_bus(row_b, kick_y, TRUNK_X["KICK"])
 # sources and drains
 cascode_link(row_a, row_b, unit_height, CASCODE_Y)                              # Y1, Y2
 bus(1.5, [m1[0][0], m1[0][-1]])                                                  # VSS
-bus(3.5, [s[0][i] for s in m2 for i in (0, 2)] + [row_a[0][0][0], row_a[-1][0][-1]],
-    start=-ring_outer)                                                           # RTOP
+bus(RTOP_Y, [s[0][i] for s in m2 for i in (0, 2)] + [row_a[0][0][0], row_a[-1][0][-1], tie_x])  # RTOP
 bus(5.5, [s[0][1] for s in m2])                                                  # Y2
 bus(CASCODE_Y + 2.0, [s[0][i] for s in m2c for i in (0, 2, 4)], end=TRUNK_X["PC"])
 bus(CASCODE_Y + 5.0, [m1c[0][i] for i in (0, 2, 4)], end=TRUNK_X["GN"])
@@ -338,6 +341,6 @@ kit.label(core, "VSS", METAL1, (0.0, BOTTOM_TIE_Y))
 kit.label(core, "PG", METAL3, (TRUNK_X["PG"], 45.0))
 kit.label(core, "PC", METAL3, (TRUNK_X["PC"], 25.0))
 kit.label(core, "KICK", METAL3, (TRUNK_X["KICK"], 25.0))
-kit.label(core, "RTOP", METAL2, (-ring_outer, 3.5))
+kit.label(core, "RTOP", METAL2, (tie_x, RTOP_Y))
 
 kit.write(core, "core")

@@ -123,10 +123,11 @@ def settled_control(points, reads):
     return "\n".join(control)
 
 
-def settled_deck(header, netlist, wiring, points, reads, prefix="xdut.", title="settled readings"):
-    body = "\n".join([
-        ".param vdd=3.3 code=16 tc=4",
-        "VSUP sup 0 dc {vdd}",
+def running_body(wiring=TOP, prefix="xdut.", supply="dc {vdd}", parameters="vdd=3.3 code=16 tc=4"):
+    """The macro behind the benches' supply, pins and next stages, started from the running state."""
+    return "\n".join([
+        f".param {parameters}",
+        f"VSUP sup 0 {supply}",
         "RSUP sup vdd 1",
         "CSUP vdd 0 1n",
         f".include {FIXTURES / 'trim_pins.inc'}",
@@ -136,7 +137,10 @@ def settled_deck(header, netlist, wiring, points, reads, prefix="xdut.", title="
         running_state(prefix),
         SHUNT,
     ])
-    return deck(title, header, netlist, body, settled_control(points, reads))
+
+
+def settled_deck(header, netlist, wiring, points, reads, prefix="xdut.", title="settled readings"):
+    return deck(title, header, netlist, running_body(wiring, prefix), settled_control(points, reads))
 
 
 def settled_run(env, stem, title, points, reads, wiring=TOP, prefix="xdut."):
