@@ -100,8 +100,10 @@ foreach rise 1u 1m
 
   * RELEASE EDGES
   * PWD falls once a release, read against half the supply, so that a release at a
-  * low supply on a slow ramp still counts.
-  let pwd_high = v(xstart.pwd) gt v(vdd) / 2
+  * low supply on a slow ramp still counts. The first point holds PWD and the supply at
+  * numerical zeros, whose order is chance, so PWD reads low until the supply passes
+  * 0.1 V, where no device conducts yet.
+  let pwd_high = (v(xstart.pwd) gt v(vdd) / 2) * (v(vdd) gt 0.1)
   let points = length(pwd_high)
   let steps = pwd_high[1,points-1] - pwd_high[0,points-2]
   let falls = mean(steps lt 0) * (points - 1)

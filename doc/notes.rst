@@ -482,3 +482,94 @@ With the settled readings, the compliance bench as operating points and the star
 bench's stop, ``.ci/run`` on a clean clone of 12145d6 with an empty HOME passed in 908 s
 (15 minutes) on 8 cores: 599 s of rows and 228 s of planted faults in the rosterbias
 configuration, and SIGNOFF PASS in all four configurations.
+
+Tie of M2's isolated wells
+--------------------------
+
+M2's two isolated p-wells sit on RTOP, and their nBuLay and NWell ring were tied to VDD.
+The kit's isolbox model then put 324 fF a well (at the tt operating point, RTOP at
+139 mV) from VDD onto RTOP, and the core's loop turned the supply's ripple into output
+current. The supply bench on the drawn leaves at tt read IOUT0's supply rejection as
+1.53 %/V at 10 kHz and 10.7 %/V at 100 kHz, and a 100 mV supply step moved IOUT0 by 1.12%
+for 5.3 us (code 17, the code the trim picks at tt).
+
+We looked at three places for the tie:
+
+- RTOP itself. The p-well, the ring and the nBuLay are then one node, the p-well junction
+  has no bias and no charge, and the only junction left is nBuLay to substrate, from RTOP
+  to VSS. The model gives 100 fF a well there, so the pair puts 200 fF on RTOP against
+  VSS in place of 648 fF against VDD. Nothing of the supply reaches the resistor's top
+  through the wells.
+- A filtered supply. An rppd and cap_cmim low-pass from VDD keeps the 648 fF on RTOP. Its
+  corner must sit well under 10 kHz to meet the row there, which takes megohms or
+  hundreds of picofarads, and the junction's leakage at 125 C would then move the
+  filtered node.
+- An internal node such as GN or KICK. Both move with the core's current and carry the
+  loop's own signal, so the junction would couple one loop node into another.
+
+RTOP wins on every count, and it costs nothing in area. The figures behind the choice:
+
+- Pole on RTOP. The node looks into rtrim in parallel with M2's source, 15.2 kohm at
+  ss_cold from a current injected at RSENSE in the running macro. 200 fF there is a pole
+  at 52 MHz, where 648 fF was one at 16 MHz. The same injection shows the loop's own
+  roll-off at 2.2 MHz (2.0 MHz with the old tie) and no peaking up to 1 GHz with either
+  tie, so the loop's phase is not at stake. The RTOP node's impedance at 10 MHz rises
+  from 6.8 to 8.0 kohm with the smaller junction.
+- Leakage at 125 C. With 0.19 V of reverse bias, the nBuLay junction leaks 0.84 nA a well
+  (dio_tt), 1.7 nA in all, out of RTOP into the substrate: 0.026% of the 6.5 uA hot
+  branch current. It bypasses the resistor, so the hot V(RSENSE) / IOUT0 reads R 0.026%
+  low, which the TC procedure sees as 2.6 ppm/K of slope (the trim bench at tt read
+  -23.3 ppm/K against -20.6 ppm/K with the old tie), a sixteenth of a TC step. At 27 C
+  the leakage is under 1 pA a well.
+- Latch-up and well rules. The kit's deck has no rule on the potential of an NWell tie.
+  The ring holds no P+ active, so LU.a has nothing to check, and LU.b is unchanged
+  (9.3 um in the core). RTOP is the top of a resistor to VSS and never falls below VSS,
+  so the nBuLay and ring junctions to the substrate stay reverse biased. The vertical NPN
+  under M2 (drain, p-well, nBuLay) has its base and collector both on RTOP, and the ring
+  holds no P+ to form a PNP, so there is no thyristor path.
+- The isolbox terminals in ``spice/routes.sp`` are now RTOP, RTOP and VSS.
+
+``layout/core.py`` now runs the ring ties on Metal1 to the left of the left well and up to
+the RTOP bus on Metal2, where VDD's column used to take them. DRC, LVS and the rule
+script pass on the redrawn core. With the new tie the supply bench at tt read 0.24 %/V at
+10 kHz, 1.85 %/V at 100 kHz, and a 0.23% move for 2.7 us at code 17 (0.26 %/V, 1.97 %/V
+and 0.25% at the mid code). The worst of the three corners were 0.31 %/V at 10 kHz
+(ff_hot, mid code), 2.13 %/V at 100 kHz (ss_cold, code 9) and a 0.29% step settling in
+2.9 us (ss_cold). These runs were ``signoff sim signoff/rosterbias.toml supply`` on commit
+ce874ef, one corner at a time.
+
+Supply bench
+------------
+
+The supply bench (``benches/supply.py``) trims the part with the production procedure,
+then runs the picked codes and the mid code in turn. Each case is an operating point from
+the running state, a ``.ac`` sweep from 10 Hz to 1 MHz with the AC source in the supply
+source behind the benches' 1 ohm and 1 nF (the trim pins follow the supply, as the fuse
+register's level shifters do), and a transient of a 100 mV supply step with 1 us edges,
+40 us each way. The rejection is the AC current of IOUT0 into its next stage over its DC
+current, in %/V. The step figure is the largest move of IOUT0 from its value before the
+step, and the settling time runs from the start of each edge until IOUT0 stays within
+0.1% of the value it holds at the end of that edge's 40 us. At 2.7 V the step goes up
+and back, so the supply stays within the specified range. A core under the output floor
+prints 1000 %/V and a 40 us settling time.
+
+Release count at the first time point
+-------------------------------------
+
+With the wells on RTOP, the startup bench counted two falls of PWD in four of its six CI
+cases (tt at -40 C, ss_cold at 125 C, ff_hot at 125 C among them), and in the 1 us ramps
+at ss with rppd bcs, 125 C, and ff with rppd bcs, -40 C, both at 3.6 V. A dump of PWD and
+VDD on the 1 us ramp showed one release, at 2.29 us. The other fall was at the first time
+step: the transient's first point holds PWD at 7e-19 V and VDD at 3e-26 V, so PWD read
+high against half the supply, and low 50 ps later. The old tie happened to leave PWD under
+VDD / 2 there. PWD now reads low until the supply passes 0.1 V, where no device conducts
+yet, and ``signoff sim signoff/rosterbias.toml startup --corner tt`` then read one release
+at -40 and at 125 C. A release at a low supply on a slow ramp still counts.
+
+The review had seen the 1 ms ramp at ff with rppd bcs, -40 C and 3.6 V stop on "timestep
+too small" at reltol=1e-4 with the old tie. We ran the startup deck at reltol=1e-4 at that
+crossing and at ss with rppd bcs, 125 C, 3.6 V, and ff with rppd wcs, -40 C, 2.7 V, on the
+drawn leaves of commit ce874ef (a copy of the deck without its reltol=1e-5 line and a
+configuration of those three corners). All six ramps ran to their end, with start-up
+times of 1.17, 4.83 and 3.62 us, and the same figures as the deck at 1e-5 to the third
+digit. The deck keeps reltol=1e-5.
