@@ -557,7 +557,7 @@ Release count at the first time point
 -------------------------------------
 
 With the wells on RTOP, the startup bench counted two falls of PWD in four of its six CI
-cases (tt at -40 C, ss_cold at 125 C, ff_hot at 125 C among them), and in the 1 us ramps
+cases (tt at -40 and 125 C, ss_cold and ff_hot at 125 C), and in the 1 us ramps
 at ss with rppd bcs, 125 C, and ff with rppd bcs, -40 C, both at 3.6 V. A dump of PWD and
 VDD on the 1 us ramp showed one release, at 2.29 us. The other fall was at the first time
 step: the transient's first point holds PWD at 7e-19 V and VDD at 3e-26 V, so PWD read
