@@ -124,13 +124,107 @@ MOS would not fit: with tt 5% low, the rise from 27 to 125 C at tt (13.097 again
 1.13, the square root of the 1.277 between bcs and wcs at ff, -40 C) give
 0.95 x 1.339 x 1.13 = 1.44 of 10 uA at 125 C.
 
-Recentring was tried on this design as one value code: the mid code read at code 15,
+Attempt 1 recentred this design by one value code: the mid code read at code 15,
 which is R(16) made one value step longer. tt then reads 9.539 uA, 4.6% low (the trim
 bench's settled reading at tt), and the ramp command's deck at code 15 read 40.8% at
 ff_bcs_hot_high and 26.4% low at ss_wcs_cold_low (run by hand on that run's folders).
 A longer R(16) also takes the span below code 16 under the 25% of row
 ``trim_span_down`` unless the value step grows past the 2.6% of ``trim_step_max``
 (2.56% now). The case stays in ``signoff/pending`` and in this command.
+
+Two more attempts were made on the design of commit ce874ef (the wells on RTOP), as runs
+on copies of the decks and configurations outside the project, each on the crossing
+corners with the core and rtrim extracted unless named. The unchanged ramp command on
+that design read 55.6% at ss_bcs_hot_high and 44.5% at ff_bcs_hot_high, as before.
+
+Attempt 2 centred the mid code at the edge that row ``function_tt`` allows. A copy of the
+ramp deck scaled the whole rtrim string by 1.0186, with an ideal source between RSENSE and
+the string's top standing for every strip made 1.9% longer. tt then read 9.507 uA, 4.93%
+low. The crossing ramp read 51.1% at ss_bcs_hot_high and 50.9% at ss_bcs_hot_low, 40.3% at
+ff_bcs_hot_high, 31.7% low at ff_wcs_cold_low and 26.7% low at ss_wcs_cold_low (15 corners
+in 3 minutes). The codes bench at tt on the same copy read steps of 1.63 to 2.55% and a
+span of -25.15% and +39.37%, so the value trim would keep its rows, but both hot corners
+with rppd bcs still miss 40%.
+
+Attempt 3 took the lever on the current's exponent against R. ``tools/device_slope.py
+--tied`` gave exponents from 1.565 for today's 14/6.8 um unit down to 1.054 for a
+120/0.8 um unit of the same gate area at weaker inversion. Two of them ran in copies of the
+core and of the next stages (schematic core, which reads today's unit to the fourth digit
+against its extraction), each with R scaled so that tt reads 4.9% low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 120/0.8 um, exponent 1.05
+     - 40/2.4 um, exponent 1.29
+   * - ss_bcs_hot_high
+     - 44.4%
+     - 45.7%
+   * - ss_bcs_hot_low
+     - 44.2%
+     - 45.5%
+   * - ff_bcs_hot_high
+     - 42.9%
+     - 40.1%
+   * - ff_wcs_cold_low
+     - 33.3% low
+     - 32.1% low
+   * - ss_wcs_cold_low
+     - 32.3% low
+     - 29.2% low
+
+The 120/0.8 um unit also costs the value trim: the codes bench at tt read steps of 1.10 to
+1.71% and a span of -17.8% and +25.0%, which miss rows ``trim_step_min``,
+``trim_span_down`` and ``trim_span_up``. Its M1 keeps 34 mV over vdss at ff_wcs_cold_low,
+where today's unit keeps 83 mV in the same reading at the end of the ramp, and the
+replica's gm triples, so a next stage built from today's unit would drift by +429 ppm/K.
+
+Why the row is out of reach. With tt 5% low, the hot end may rise 1.40 / 0.95 = 1.474
+times above tt. Three factors stack there, each measured in the runs above: the rise from
+27 to 125 C at tt, rppd bcs against typical at 125 C, and ss against tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Exponent
+     - Rise, 27 to 125 C
+     - rppd bcs
+     - ss MOS
+     - Product
+     - With tt 4.9% low
+   * - 14/6.8 um (the design)
+     - 1.56
+     - 1.339
+     - 1.144
+     - 1.037
+     - 1.589
+     - 1.511
+   * - 40/2.4 um
+     - 1.29
+     - 1.346
+     - 1.117
+     - 1.020
+     - 1.533
+     - 1.457
+   * - 120/0.8 um
+     - 1.05
+     - 1.380
+     - 1.094
+     - 1.006
+     - 1.519
+     - 1.444
+
+Weaker inversion lowers the rppd and MOS factors but raises the rise, because constant gm
+asks for a current that follows n U_T. The best of each factor over the three units
+multiplies to about 1.47, and no single unit has all three. The rise is the constant-gm
+function itself, and rppd's sheet spread is the kit's. The spread from end to end (2.21)
+would fit inside +-40%, but centring on it needs tt 12% low, against the 5% of row
+``function_tt``. With three recorded attempts the row is out of reach on this
+architecture: it stays in ``signoff/pending`` as unmet, with its best figure of 44.4% at
+ss_bcs_hot_high (attempt 3, which breaks the value trim) and 51.1% with the value trim
+kept (attempt 2). The design as built reads 55.5%.
 
 Before this design, two attempts brought the same row under 40% at ff_bcs_hot (see
 doc/notes.rst, "Untrimmed current at ff with rppd bcs, 125 C"): a 1:1.95 mirror, taken

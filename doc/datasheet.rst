@@ -365,6 +365,14 @@ Production trim, with two insertions:
    beyond 0 or 7. Without a hot reading it picks TC code 4 and says so in its notes.
 5. Blow both codes into the fuse register.
 
+The TC step that the procedure uses follows the part's sheet resistance only. The kit's
+corners vary no temperature coefficient, but a lot whose rppd contact coefficient differs
+moves the true step: held-out runs at the design review's fourth round, on 13 parts with
+tc1 from 120 to 220 ppm/K and tc1rc from -700 to -1200 ppm/K, put it between about 31 and
+59 ppm/K. Three of those picks were one TC code off, which cost 0.1 to 0.2 points of gm
+drift, and every part still held gm within 0.69%. We take this as a known limit of the
+procedure.
+
 The codes that it picks are simulated on transistors at every corner by the trim and gm
 benches, which run both insertions through the same module, and with 30 mismatch seeds at
 tt in CI and at ss_cold and ff_hot by ``make trim-mismatch`` (doc/crossings.rst). Like a
