@@ -43,6 +43,11 @@ def rtrim_sweep(env):
         f"ITEST 0 rtop {TEST_CURRENT:g}",
         # as in benches/tc.sp: the extracted rtrim's operating point needs a shunt on every node
         ".option rshunt=1e12",
+        # and starting values for RTOP and the TC switch gates
+        ".nodeset v(rtop)=0.14",
+        "+ v(xtrim.tc0_inverted)={vdd*(1-tcbit0)} v(xtrim.tc0_buffered)={vdd*tcbit0}",
+        "+ v(xtrim.tc1_inverted)={vdd*(1-tcbit1)} v(xtrim.tc1_buffered)={vdd*tcbit1}",
+        "+ v(xtrim.tc2_inverted)={vdd*(1-tcbit2)} v(xtrim.tc2_buffered)={vdd*tcbit2}",
     ])
     control, keys = ["save v(rtop)"], []
     for temp in RTRIM_TEMPS:

@@ -642,8 +642,9 @@ Integration notes
   capacitances are estimates (60 fF on PG and PC, 30 fF on KICK and RTOP, 40 fF at each
   output). The core, rtrim and the start-up are drawn and simulated from their extracted
   netlists with wiring capacitance only. Magic extracts no well junctions, so the two
-  isolated p-wells of M2 (on RTOP, against their nBuLay and NWell ring on VDD) are added
-  from the kit's isolbox model at their drawn size.
+  isolated p-wells of M2 are added from the kit's isolbox model at their drawn size. The
+  p-wells, their NWell rings and the nBuLay are all tied to RTOP, so the only junction
+  left is nBuLay to substrate, about 100 fF a well from RTOP to VSS.
 - The untrimmed current spreads over process, rppd and temperature (doc/crossings.rst),
   from 29.7% below 10 uA (ff with rppd wcs, -40 C) to 55.5% above it (ss with rppd bcs,
   125 C), so a part must be trimmed before its accuracy rows hold, and a next stage

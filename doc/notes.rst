@@ -573,3 +573,40 @@ drawn leaves of commit ce874ef (a copy of the deck without its reltol=1e-5 line 
 configuration of those three corners). All six ramps ran to their end, with start-up
 times of 1.17, 4.83 and 3.62 us, and the same figures as the deck at 1e-5 to the third
 digit. The deck keeps reltol=1e-5.
+
+r3_cmc warnings from the TC switches
+------------------------------------
+
+The tc, trim, gm and model benches at tt logged 81,907 r3_cmc warnings that V(i1,c) or
+V(i2,c) passed vmax, which the kit leaves at 9.9e9 V. We reran the warned decks by hand
+with the log's lines in time order. In the tc and model benches and in two trim seeds,
+every warning came in the first Newton iteration of an operating point, on the TC paths
+of rtrim, and dynamic gmin stepping then converged. In the gm bench at code 31 and 85 C
+the first iteration ran out quietly and dynamic gmin stepping failed. The warnings then
+came in true gmin stepping, on the core's strings and the PG filter resistor, and source
+stepping converged. The transient benches showed none.
+
+No converged point held such a voltage. We printed every node after the 30 operating
+points of the tc bench and the five of the gm bench, and the largest was the 3.3 V
+supply. The open TC paths sat at their upper group node (0.141 V on RTOP and the open
+bit-0 short path at TC code 0, -40 C).
+
+The resistor's only DC path runs through one switch of each TC bit. The solver starts the
+switch gates at 0 V, so the current meets open switches, and the warnings began at the
+strips on RTOP and moved down the open short path one strip per iteration.
+``running_state.inc`` now sets the six TC gate nodes to the levels of the TC code, and the
+tc bench and the model bench's rtrim sweep set the same gates and RTOP at 0.14 V.
+
+All 13 benches ran at tt before and after, on a copy of commit ce874ef. The warnings went
+to none, and gmin stepping in the operating-point benches went from 153 points to 3.
+Every row and figure held to the fourth digit, except the TC-path coefficients of the
+model's fit. Those rest on R differences of about 2e-5 between TC codes, read to six
+printed digits, and R moved by up to 1.1e-6. The model_agreement row read 0.4117% against
+0.4118%, and the model's design centre -31.53 against -31.68 ppm/K. Refitted from R at
+twelve digits, the centre read -31.29 before and -31.30 ppm/K after, so the six printed
+digits alone move it by about 0.4 ppm/K. The trim module's parameters were not generated
+again.
+
+Other options did less on the same decks. noopiter quieted the tc bench but not the gm
+bench, itl1=400 the gm bench but not the others, and rshunt=1e9 quieted the tc bench but
+moved R by 0.33%.

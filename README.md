@@ -157,7 +157,7 @@ the klayout module, and wires them with gdstk. `make gds` writes build/gds/BLOCK
 
 | Block | Size | Matching | Wiring capacitance |
 |---|---|---|---|
-| core | 167.2 x 61.3 um | M2 M2 M1 M2 M2 with end dummies, each M2 pair in an isolated p-well (nBuLay in an NWell ring at VDD, body tap on RTOP) and M1 on the substrate between them; cascodes likewise; M3 M4 M4 M3 halves with end dummies, cascodes likewise; both strings as unit strips with end dummies | 412 fF |
+| core | 167.2 x 61.3 um | M2 M2 M1 M2 M2 with end dummies, each M2 pair in an isolated p-well (nBuLay in an NWell ring, all tied to RTOP with the body tap) and M1 on the substrate between them; cascodes likewise; M3 M4 M4 M3 halves with end dummies, cascodes likewise; both strings as unit strips with end dummies | 412 fF |
 | rtrim | 247.3 x 70.8 um | TC array: columns of eight short strips interdigitated with the long strips so that bits 1 and 2 centre on the array's middle and bit 0's two paths sit either side of it, end dummies of each kind; value array: bit 4 over the whole array, smaller bits at its middle, end dummies; switches in a row under both | 889 fF |
 | startup | 100.7 x 22.1 um | the l = 10 um divider copies stacked on one gate poly, in one orientation | 113 fF |
 
@@ -187,9 +187,11 @@ space is short.
 
 ## Commands
 
-`make` runs the main job, the ramp and dc benches at tt, and prints their figures.
-`make test` runs what CI runs: pytest, `make gds`, the rule script, and `signoff run` on
-every configuration in signoff/. `make crossings` and `make trim-mismatch` run the records
+`make` runs the main job: it draws the layouts, runs the ramp and dc benches at tt on
+them, and prints their figures. `make test` runs what CI runs: pytest, `make gds`, the rule
+script, and `signoff run` on every configuration in signoff/. Both first make a virtual
+environment under build/venv with the packages of requirements.txt when it is missing, and
+put it first on the PATH, so the benches that signoff starts as python3 run in it too. `make crossings` and `make trim-mismatch` run the records
 outside CI. `make model-records` runs the model bench at the three corners and writes the
 model's records under build/model (every code at every 5 C, the noise spectrum), and `make
 plots` (or `make datasheet-plots`) adds the gm runs and redraws the datasheet's curves.
@@ -205,8 +207,9 @@ startup` redraws the layout pictures from build/gds.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only
   SIGNOFF PASS is signed off.
-- Python 3.11 with the packages of requirements.txt (numpy, pytest, matplotlib, gdstk) and
-  the klayout module, which signoff's KLayout DRC and the layout scripts use.
+- Python 3 with its venv module (Debian's python3-venv) and make. The Makefile installs
+  the packages of requirements.txt (numpy, pytest, matplotlib, gdstk and the klayout
+  module, which the layout scripts use) into build/venv itself.
 - Magic and Netgen, which signoff runs for extraction and LVS.
 
 Every package that the specification names is served here.
