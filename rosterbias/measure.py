@@ -46,15 +46,19 @@ def drift_pct(values, reference):
     return max(abs(value - reference) / abs(reference) * 100.0 for value in values)
 
 
+def paired_values(xs, ys, x_what, y_what):
+    xs, ys = finite_values(xs, x_what), finite_values(ys, y_what)
+    if len(xs) != len(ys):
+        raise MeasurementError(f"{len(xs)} {x_what}s against {len(ys)} {y_what}s")
+    return xs, ys
+
+
 # SUPPLY REJECTION
 def rejection_pct_per_v(frequencies, magnitudes, current, frequency):
     """|dI/dVDD| at one frequency of the sweep, in percent of the running current per volt."""
-    frequencies = finite_values(frequencies, "frequency")
-    magnitudes = finite_values(magnitudes, "magnitude")
+    frequencies, magnitudes = paired_values(frequencies, magnitudes, "frequency", "magnitude")
     current = finite_value(current, "current")
     frequency = finite_value(frequency, "frequency")
-    if len(frequencies) != len(magnitudes):
-        raise MeasurementError(f"{len(frequencies)} frequencies against {len(magnitudes)} magnitudes")
     if current <= 0:
         raise MeasurementError(f"current {current!r} is not a positive current")
 
@@ -78,12 +82,9 @@ def step_response(times, currents, edges, hold, band_pct=0.1, average=2e-6):
     """Peak deviation from the current before the first edge, in percent of it, and the longest
     time from an edge's start until the current stays within band_pct of the value that it settles
     to by the end of its hold. A current still outside the band at the end reads as the hold."""
-    times = finite_values(times, "time")
-    currents = finite_values(currents, "current")
+    times, currents = paired_values(times, currents, "time", "current")
     edges = finite_values(edges, "edge")
     hold = finite_value(hold, "hold")
-    if len(times) != len(currents):
-        raise MeasurementError(f"{len(times)} times against {len(currents)} currents")
     if any(t1 <= t0 for t0, t1 in zip(times, times[1:])):
         raise MeasurementError("times do not rise")
     if edges[0] - average < times[0] or edges[-1] + hold > times[-1]:
