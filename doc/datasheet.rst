@@ -69,7 +69,7 @@ Operating conditions
 Figures
 -------
 
-Every figure below comes from the ``.ci/run`` of commit 12145d6 on a clean clone (CI in
+Every figure below comes from the ``.ci/run`` of commit 3264e50 on a clean clone (CI in
 the Run column), from its ``signoff run signoff/rosterbias.toml``, unless the Run column
 names another run. Where a corner is named, the value is the worst over tt (3.3 V, 27 C),
 ss_cold (ss, rppd bcs, 2.7 V, -40 C) and ff_hot (ff, rppd wcs, 3.6 V, 125 C). In the
@@ -97,7 +97,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - The same, 30 fixed mismatch seeds (``iout_trimmed_mismatch``)
      - 3%
-     - 1.25%
+     - 1.26%
      - tt, seed 17
      - drawn
      - CI
@@ -157,7 +157,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Start-up to 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (``startup_time``)
      - 20 us
-     - 7.16 us
+     - 7.19 us
      - ss_cold, 125 C
      - drawn
      - CI
@@ -236,8 +236,8 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Model against transistors on output current (``model_agreement``)
      - 2%
-     - 0.54%
-     - ff_hot (0.40% tt, 0.33% ss_cold)
+     - 0.55%
+     - ff_hot (0.41% tt, 0.33% ss_cold)
      - model and drawn
      - CI
    * - Model against transistors on the replica's gm
@@ -260,7 +260,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - ``make model-records``
    * - Release trip, core branch current (own row ``release_threshold``)
      - 0.1 to 1.85 uA
-     - 0.390 to 1.315 uA
+     - 0.386 to 1.299 uA
      - ss_cold -40 C to ff_hot -40 C
      - drawn core and start-up, forced branch current
      - CI
@@ -278,7 +278,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Least saturation margin of any core or mirror device (own rows ``saturation_margin``, ``saturation_margin_tc_ends``)
      - at least 50 mV
-     - 72.3 mV, M4 at the picked codes; 63.2 mV at TC 7
+     - 72.3 mV, M4 at the picked codes; 63.0 mV at TC 7
      - ss_cold, -40 C, 2.7 V; ff_hot, 125 C
      - drawn
      - CI
@@ -288,10 +288,46 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - every corner
      - drawn
      - CI
+   * - Supply rejection of IOUT0 at 10 kHz, at the picked and the mid codes (own row ``supply_rejection_10k``)
+     - 0.5 %/V
+     - 0.31 %/V
+     - ff_hot, mid code (0.25 tt, 0.26 ss_cold)
+     - drawn
+     - CI
+   * - The same at 100 kHz (own row ``supply_rejection_100k``)
+     - 3 %/V
+     - 2.13 %/V
+     - ss_cold, codes 9 and 4 (1.91 tt, 1.93 ff_hot)
+     - drawn
+     - CI
+   * - Largest move of IOUT0 for a 100 mV supply step with 1 us edges (own row ``supply_step``)
+     - 0.5%
+     - 0.29%
+     - ss_cold, codes 9 and 4 (0.24% tt, 0.23% ff_hot)
+     - drawn
+     - CI
+   * - Settling of IOUT0 to 0.1% after each edge of that step (own row ``supply_step_settle``)
+     - 10 us
+     - 2.95 us
+     - ff_hot (2.80 tt, 2.93 ss_cold)
+     - drawn
+     - CI
+   * - Output impedance of each output
+     -
+     - 0.84 to 37 Gohm at DC; 2.3 to 2.6 Mohm at 1 MHz
+     - the three corners
+     - drawn
+     - held-out runs of the fourth design review round, on commit dfc3b96
+   * - Move of the other outputs for a 1.6 V step in 100 ns on IOUT1's load
+     -
+     - 0.83% at most, for 3.6 us, no DC shift
+     - the three corners
+     - drawn
+     - held-out runs of the fourth design review round, on commit dfc3b96
 
 Each drawn block also passed its own configuration in the same run, with zero DRC errors
 in the kit's deck, an LVS match and one row on the extracted block alone: core
-``startup_time`` 7.17 us (ss_cold, 125 C), rtrim ``iout_trimmed`` 0.50% (ss_cold) and
+``startup_time`` 7.20 us (ss_cold, 125 C), rtrim ``iout_trimmed`` 0.50% (ss_cold) and
 start-up ``startup_residual`` 0.217 nA (ff_hot, 125 C). The seven planted faults of the
 models configuration (doubled value step, inverted value sign and doubled TC step in the
 trim module, rtrim value bits swapped, start-up path cut, caught twice, and one mirror
@@ -407,8 +443,10 @@ used, and compares every output and the replica's gm with the model. Each point 
 core sweep and of the grid is an operating point started from the running state, and
 rtrim alone is read at operating points with a 5 uA test current.
 
-The fitted parameters at each corner, as the model bench printed them in the CI run
-named under Figures:
+The fitted parameters at each corner, as the model bench printed them in the CI run of
+commit 12145d6 (the CI run of 3264e50 read model_agreement 0.41% at tt against 0.40%, and
+the wells' new tie and the TC gates' starting values are its only changes that reach the
+model bench):
 
 .. list-table::
    :header-rows: 1
@@ -600,6 +638,14 @@ Curves
    Start-up at tt and 27 C on a 1 us ramp, with the core, rtrim and the start-up
    extracted (``tools/plot_startup.py``).
 
+.. figure:: supply.png
+
+   IOUT0's supply rejection against frequency (left, from the AC source in the supply
+   source behind 1 ohm and 1 nF) at the picked codes and the mid code (dashed), and
+   IOUT0 through the 100 mV supply step at the picked codes (right), at the three corners.
+   Drawn from the supply bench's run folders of the CI run of commit 3264e50 by
+   ``tools/plot_supply.py``.
+
 .. figure:: noise.png
 
    Output current noise of IOUT0 at code 16. Lines are the model, points the .noise run
@@ -617,7 +663,7 @@ Curves
 
    start-up, 100.7 x 22.1 um
 
-The first five were drawn from the model and gm runs of the CI run named under Figures
+The first five were drawn from the model and gm runs of the CI run of commit 12145d6
 (``tools/model_records.py --runs build/signoff/rosterbias/spec/model``, the gm logs beside
 them, then ``tools/plot_datasheet.py`` and ``tools/plot_startup.py``). ``make
 datasheet-plots`` runs the model bench and the gm bench at the three corners itself and
@@ -650,5 +696,5 @@ Integration notes
   125 C), so a part must be trimmed before its accuracy rows hold, and a next stage
   that runs before trim must take that range. A part trimmed at 27 C alone
   keeps TC code 4, whose gm holds within 0.55% over -40 to 125 C at value code 16 at
-  the three corners in the model fits of the CI run; the kit's corners vary no
+  the three corners in the model fits of the CI run of 12145d6; the kit's corners vary no
   temperature coefficient, and the hot insertion trims each part's own resistor slope.

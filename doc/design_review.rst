@@ -7,7 +7,9 @@ only faults that they could show. A second reading later added three cases (S1 t
 S3). A second round (R11 to R17) ran the first circuit's netlists and read the
 layout and model plan. A third round (R18 to R22) read the plan of the
 temperature-coefficient trim against the kit's rppd model and the CI run of the design
-that had no TC trim. Every finding below changed the plan or the circuit, and
+that had no TC trim. A fourth round (R23 to R27) ran the TC-trimmed design on its
+extracted leaves and read the plans of the power-down mode and of the drawn top; R27 is
+closed here, and R23 to R26 wait for the parts that they concern (``signoff/pending``). Every finding below changed the plan or the circuit, and
 each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
 
 .. list-table::
@@ -248,4 +250,20 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
        and ``test_device_slope_leaves_the_tc_code``; the trim and gm benches run the
        two-insertion procedure on transistors at every corner; fault
        ``doubled_tc_step``
-
+   * - R27
+     - M2's isolated wells coupled the supply into RTOP. Their nBuLay and NWell ring sat
+       on VDD, which put 648 fF of isolbox junction from VDD onto the resistor's top. The
+       supply bench on the drawn leaves at tt read 1.53 %/V at 10 kHz and 10.7 %/V at
+       100 kHz, and a 100 mV supply step moved IOUT0 by 1.12% for 5.3 us.
+     - serious
+     - The rings and nBuLay are tied to RTOP with the p-wells (doc/notes.rst, "Tie of
+       M2's isolated wells"), which leaves about 100 fF a well from RTOP to VSS and
+       1.7 nA of leakage at 125 C. The core was redrawn, and DRC, LVS and the rule
+       script pass. The startup bench's count of releases had read the numerical zeros
+       of the first time point, which the new tie exposed, and now reads PWD only above
+       0.1 V of supply.
+     - own rows ``supply_rejection_10k`` (0.31 %/V), ``supply_rejection_100k``
+       (2.13 %/V), ``supply_step`` (0.29%) and ``supply_step_settle`` (2.95 us) at every
+       corner, and the start-up rows and ``release_threshold`` with the new tie
+       (7.19 us, 0.217 nA, one release a ramp, 0.386 to 1.299 uA), all in the CI run of
+       commit 3264e50

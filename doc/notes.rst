@@ -531,12 +531,13 @@ RTOP wins on every count, and it costs nothing in area. The figures behind the c
 
 ``layout/core.py`` now runs the ring ties on Metal1 to the left of the left well and up to
 the RTOP bus on Metal2, where VDD's column used to take them. DRC, LVS and the rule
-script pass on the redrawn core. With the new tie the supply bench at tt read 0.24 %/V at
-10 kHz, 1.85 %/V at 100 kHz, and a 0.23% move for 2.7 us at code 17 (0.26 %/V, 1.97 %/V
-and 0.25% at the mid code). The worst of the three corners were 0.31 %/V at 10 kHz
-(ff_hot, mid code), 2.13 %/V at 100 kHz (ss_cold, code 9) and a 0.29% step settling in
-2.9 us (ss_cold). These runs were ``signoff sim signoff/rosterbias.toml supply`` on commit
-ce874ef, one corner at a time.
+script pass on the redrawn core. With the new tie the CI run of commit 3264e50 read, at
+tt, 0.23 %/V at 10 kHz, 1.79 %/V at 100 kHz and a 0.23% move settling in 2.7 us at code
+17 (0.25 %/V, 1.91 %/V and 0.24% at the mid code). The worst of the three corners were
+0.31 %/V at 10 kHz (ff_hot, mid code), 2.13 %/V at 100 kHz (ss_cold, code 9) and a 0.29%
+step (ss_cold), with settling in 2.95 us at most (ff_hot). A run at tt with the new tie in
+``spice/routes.sp`` but the core not yet redrawn read 0.26 %/V and 1.97 %/V at the mid
+code, so the ring's metal on RTOP moves the figures by a few percent of themselves.
 
 Supply bench
 ------------

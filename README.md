@@ -26,7 +26,8 @@ VSS ──┴──────────────┴───────�
 
 The core's M2 sits in an isolated p-well whose body is its source. That takes the slope
 factor out of gm R and leaves the devices about -45 ppm/K of gm's slope at every process
-corner. The resistor's slope is centred there, and the TC trim follows each part's rppd.
+corner. The well's NWell ring and nBuLay sit on the same node, so no junction couples the
+supply into the resistor. The resistor's slope is centred there, and the TC trim follows each part's rppd.
 The core's cascodes are self-biased: a string of rppd units carries each branch current
 between the cascode gate line and the main gate line, 83 kohm on the PMOS side and 58
 kohm on the NMOS side, where the cascodes are wide and short to widen the saturation
@@ -40,11 +41,12 @@ start-up.
 ## Results
 
 The core, rtrim and the start-up are drawn (see Layout below). Every figure of the tables
-comes from the `signoff run signoff/rosterbias.toml` that `.ci/run` made on commit 12145d6
+comes from the `signoff run signoff/rosterbias.toml` that `.ci/run` made on commit 3264e50
 on a clean clone (its table is build/signoff/rosterbias/spec/table.md; every configuration
-ended in SIGNOFF PASS, all 421 tests passed and the rule script passed. The whole of
-`.ci/run` took 15 minutes on 8 cores with an empty HOME: 10 minutes of rows and 4 of
-planted faults; see doc/notes.rst, "Readings from operating points"). In
+ended in SIGNOFF PASS, all 451 tests passed and the rule script passed. The whole of
+`.ci/run` took 834 s (14 minutes) on 8 cores with an empty HOME and only /usr/local/bin,
+/usr/bin and /bin on the PATH, the virtual environment included: 534 s of rows and 204 s
+of planted faults). In
 that run those three leaves are the netlists that Magic extracted from their layouts, with
 wiring capacitance; the mirror and the routes between the blocks are schematic with
 estimated wire loads, and the isolated wells' junctions come from the kit's isolbox model.
@@ -60,7 +62,7 @@ corner, source and run, the model's parameters and the main curves.
 | Output error after a 1 us ramp, mid code, tt (function_tt) | 5% | 2.17% | tt | drawn leaves, mirror schematic |
 | Output error after a 1 us ramp, mid code, untrimmed (function) | 40% | 11.8% | ff_hot | drawn leaves, mirror schematic |
 | Output error at the codes the production trim picks (iout_trimmed) | 3% | 0.50% | ss_cold, codes 9 and 4, trimmed at 27 C, 3.3 V | drawn leaves, mirror schematic |
-| The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.25% | tt, seed 17 | drawn leaves, mirror schematic |
+| The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.26% | tt, seed 17 | drawn leaves, mirror schematic |
 | Output change over 2.7 to 3.6 V (line) | 2% | 0.10% | ff_hot | drawn leaves, mirror schematic |
 | Output change for 0.3 V to VDD - 0.8 V at 2.7 V (compliance) | 1% | 0.0035% | ff_hot | drawn leaves, mirror schematic |
 | Supply current less the four outputs (supply_current) | 35 uA | 9.8 uA | tt | drawn leaves, mirror schematic |
@@ -70,7 +72,7 @@ corner, source and run, the model's parameters and the main curves.
 | Core ripple over the last 50 us of the 1 ms ramp run (release_stability) | 1% | 4e-6 % | ss_cold, 125 C | drawn leaves, mirror schematic |
 | Output noise at 1 kHz, from .noise (noise_stretch, stretch) | 20 pA/rtHz | 14.8 pA/rtHz | ff_hot | drawn leaves, mirror schematic |
 | gm drift, stretch goal (gm_drift_stretch) | 5% | 0.55% | ff_hot | drawn leaves, mirror schematic |
-| Python model against transistors on output current (model_agreement) | 2% | 0.54% | ff_hot | model, fitted in the same run on the drawn leaves and the schematic mirror |
+| Python model against transistors on output current (model_agreement) | 2% | 0.55% | ff_hot | model, fitted in the same run on the drawn leaves and the schematic mirror |
 
 Each drawn leaf also has a configuration of its own, in which that leaf alone is extracted
 and the other blocks are schematic. In the same CI run, core.toml, rtrim.toml and
@@ -82,7 +84,7 @@ doc/design_review.rst), from the same run:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Core branch current that releases the start-up (release_threshold) | 0.1 to 1.85 uA | 0.390 to 1.315 uA | ss_cold and ff_hot, -40 C | drawn core and start-up |
+| Core branch current that releases the start-up (release_threshold) | 0.1 to 1.85 uA | 0.386 to 1.299 uA | ss_cold and ff_hot, -40 C | drawn core and start-up |
 | Compliance at code 31, 125 C, 2.7 V (compliance_trimmed_hot) | 1% | 0.0044% | ss_cold | drawn leaves, mirror schematic |
 | Line at codes 0 and 31 (line_code_ends) | 2% | 0.15% | ff_hot, code 31 | drawn leaves, mirror schematic |
 | Least step between neighbouring codes, tt (trim_step_min) | at least 1.5% | 1.63% | tt | drawn leaves, mirror schematic |
@@ -92,6 +94,10 @@ doc/design_review.rst), from the same run:
 | IOUT0 at code 31 above code 16, tt (trim_span_up) | at least 30% | 39.4% | tt | drawn leaves, mirror schematic |
 | Least Vds less vdss of any core or mirror device at the picked codes, -40 and 125 C, 2.7 and 3.6 V (saturation_margin) | at least 50 mV | 72.3 mV, M4 | ss_cold, -40 C, 2.7 V | drawn leaves, mirror schematic |
 | PWD falls a supply ramp (release_count) | at most 1 | 1 | every corner | drawn leaves, mirror schematic |
+| IOUT0's supply rejection at 10 kHz, picked and mid codes (supply_rejection_10k) | 0.5 %/V | 0.31 %/V | ff_hot, mid code | drawn leaves, mirror schematic |
+| The same at 100 kHz (supply_rejection_100k) | 3 %/V | 2.13 %/V | ss_cold, codes 9 and 4 | drawn leaves, mirror schematic |
+| Move of IOUT0 for a 100 mV supply step with 1 us edges (supply_step) | 0.5% | 0.29% | ss_cold, codes 9 and 4 | drawn leaves, mirror schematic |
+| Settling of IOUT0 to 0.1% after each edge of that step (supply_step_settle) | 10 us | 2.95 us | ff_hot | drawn leaves, mirror schematic |
 
 The TC trim's rows, from the same run:
 
@@ -107,7 +113,7 @@ The TC trim's rows, from the same run:
 | Change of R's slope between value codes 0 and 31 (value_slope_shift) | 15 ppm/K | 11.7 ppm/K | ss_cold | drawn rtrim |
 | Output error at forced TC codes 0 and 7 (iout_trimmed_tc_ends) | 3% | 1.29% | ff_hot, TC 0 | drawn leaves, mirror schematic |
 | Value steps, spans and monotonic at TC codes 0 and 7 (trim_*_tc_ends) | as the rows above | 1.63% to 2.56%, 25.19% and 39.45% at tt; 1.57% least step | tt; ff_hot, TC 0 | drawn leaves, mirror schematic |
-| Saturation margin at forced TC codes 0 and 7 (saturation_margin_tc_ends) | at least 50 mV | 63.2 mV | ff_hot, TC 7 | drawn leaves, mirror schematic |
+| Saturation margin at forced TC codes 0 and 7 (saturation_margin_tc_ends) | at least 50 mV | 63.0 mV | ff_hot, TC 7 | drawn leaves, mirror schematic |
 
 The seven planted faults of the configuration were all caught in that run: the trim
 module's doubled value step, inverted value sign and doubled TC step, rtrim's swapped
@@ -118,10 +124,14 @@ ff_hot, are recorded in doc/crossings.rst. The untrimmed mid-code output reaches
 above 10 uA at ss with rppd bcs, 125 C, and 44.4% at ff with rppd bcs, 125 C, which miss
 the 40% of row function; every other crossing figure met its row. With mismatch the
 trimmed error was at most 1.45% (seed 23) at ss_cold and 1.43% (seed 3) at ff_hot.
-`signoff/pending` holds what is not met yet, and `make test` prints it first: the
-untrimmed output at those crossings of the ranges. With row function_tt holding tt
-within 5% of 10 uA, the slow, low-rppd, hot end would still read about 51% high, and the
-largest part of the spread is the rise of the current with temperature that holds gm.
+Three recorded attempts on that row (the mid code one step lower, the mid code at the 5%
+edge of row function_tt, and a core unit at weaker inversion) read at best 51.1% with the
+value trim kept and 44.4% with a unit that breaks it. The rise of the current from 27 to
+125 C that holds gm (1.34 times), rppd bcs (1.14) and slow MOS (1.04) stack past the 1.47
+that function_tt leaves, so the row is out of reach on this architecture and stands in
+`signoff/pending` as unmet, with the analysis in doc/crossings.rst. `signoff/pending`
+also lists the parts not built yet: the drawn mirror, the drawn top with its pins and
+abstract, and the power-down mode. `make test` prints the list first.
 
 ## Pins
 
@@ -175,7 +185,7 @@ space is short.
 | Folder | Content |
 |---|---|
 | spice/ | one subcircuit a file: core, rtrim (typed out by tools/rtrim_units.py), startup, mirror, the routes between blocks with the isolated wells' junctions, and the top rosterbias |
-| benches/ | ngspice decks (ramp, dc, compliance, codes, startup, release, noise, tc) and command benches (trim, gm, margin, model) |
+| benches/ | ngspice decks (ramp, dc, compliance, codes, startup, release, noise, tc) and command benches (trim, gm, margin, model, supply) |
 | layout/ | one drawing script a drawn block, and the kit's PCells through the klayout module (kit.py) |
 | rosterbias/ | the Python model, the trim procedure and its generated parameters, the bench runner and the measurement helpers |
 | tools/ | gm/ID table generator, the devices' slope analysis, rtrim's design tool, the rule script, the trim parameter generator, the model records, the datasheet and layout plots |
@@ -200,7 +210,8 @@ plots` (or `make datasheet-plots`) adds the gm runs and redraws the datasheet's 
 commands print the strips' and the whole resistor's figures. `make tables` regenerates
 the gm/ID tables, `python3 tools/device_slope.py` prints the devices' share of gm's
 temperature slope for candidate core units, and `python3 tools/plot_layout.py core rtrim
-startup` redraws the layout pictures from build/gds.
+startup` redraws the layout pictures from build/gds, and `python3 tools/plot_supply.py
+--runs RUN` the supply rejection and step curves from a run's supply bench folders.
 
 ## Tools
 
