@@ -45,9 +45,7 @@ def rtrim_sweep(env):
         ".option rshunt=1e12",
         # and starting values for RTOP and the TC switch gates
         ".nodeset v(rtop)=0.14",
-        "+ v(xtrim.tc0_inverted)={vdd*(1-tcbit0)} v(xtrim.tc0_buffered)={vdd*tcbit0}",
-        "+ v(xtrim.tc1_inverted)={vdd*(1-tcbit1)} v(xtrim.tc1_buffered)={vdd*tcbit1}",
-        "+ v(xtrim.tc2_inverted)={vdd*(1-tcbit2)} v(xtrim.tc2_buffered)={vdd*tcbit2}",
+        f".include {FIXTURES / 'tc_gates.inc'}",
     ])
     control, keys = ["save v(rtop)"], []
     for temp in RTRIM_TEMPS:

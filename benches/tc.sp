@@ -23,9 +23,7 @@ CRSENSE rsense 0 200f
 * ITEST has no path to VSS until one switch of each TC bit conducts, so RTOP and the
 * switch gates start where they settle, as in the running state of the macro benches.
 .nodeset v(rsense)=0.14
-+ v(xtrim.tc0_inverted)={vdd*(1-tcbit0)} v(xtrim.tc0_buffered)={vdd*tcbit0}
-+ v(xtrim.tc1_inverted)={vdd*(1-tcbit1)} v(xtrim.tc1_buffered)={vdd*tcbit1}
-+ v(xtrim.tc2_inverted)={vdd*(1-tcbit2)} v(xtrim.tc2_buffered)={vdd*tcbit2}
+.include tc_gates.inc
 
 .control
 set num_threads=1

@@ -91,7 +91,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - Run
    * - Output current after trim at 27 C and 3.3 V (``iout_trimmed``)
      - 10 uA within 3%
-     - 0.50%
+     - 0.51%
      - ss_cold, codes 9 and 4 (0.20% at tt, codes 17 and 4; 0.44% at ff_hot, codes 24 and 5)
      - drawn
      - CI
@@ -116,13 +116,13 @@ as the model bench fitted it in the same run. Codes are given as value code and 
    * - Replica gm over -40 to 125 C against 27 C at the picked codes (``gm_drift``, stretch ``gm_drift_stretch``, own row ``gm_tc_trimmed``)
      - 10% (stretch 5%, own row 1.5%)
      - 0.55%
-     - ff_hot (0.53% tt, 0.49% ss_cold)
+     - ff_hot (0.51% tt, 0.49% ss_cold)
      - drawn
      - CI
    * - The same at forced value codes 0 and 31 (own row ``gm_tc_value_ends``)
      - 1.5%
-     - 0.79%
-     - ss_cold, code 31 (0.46 to 0.79% over the six cases)
+     - 0.78%
+     - ss_cold, code 31 (0.46 to 0.78% over the six cases)
      - drawn
      - CI
    * - Fall of R's slope from TC code 4 to 7 and rise from 4 to 0 (own rows ``tc_range_up``, ``tc_range_down``)
@@ -145,7 +145,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Change of R's slope between value codes 0 and 31 (own row ``value_slope_shift``)
      - 15 ppm/K
-     - 11.7 ppm/K
+     - 11.8 ppm/K
      - ss_cold (7.4 tt, 3.7 ff_hot)
      - drawn rtrim
      - CI
@@ -243,7 +243,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
    * - Model against transistors on the replica's gm
      -
      - 0.55%
-     - ss_cold (0.42% tt, 0.37% ff_hot)
+     - ss_cold (0.43% tt, 0.39% ff_hot)
      - model and drawn
      - CI
    * - Output error against code, every 5 C and three supplies; gm against temperature at every TC code
@@ -327,7 +327,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
 
 Each drawn block also passed its own configuration in the same run, with zero DRC errors
 in the kit's deck, an LVS match and one row on the extracted block alone: core
-``startup_time`` 7.20 us (ss_cold, 125 C), rtrim ``iout_trimmed`` 0.50% (ss_cold) and
+``startup_time`` 7.20 us (ss_cold, 125 C), rtrim ``iout_trimmed`` 0.51% (ss_cold) and
 start-up ``startup_residual`` 0.217 nA (ff_hot, 125 C). The seven planted faults of the
 models configuration (doubled value step, inverted value sign and doubled TC step in the
 trim module, rtrim value bits swapped, start-up path cut, caught twice, and one mirror

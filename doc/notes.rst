@@ -596,7 +596,8 @@ The resistor's only DC path runs through one switch of each TC bit. The solver s
 switch gates at 0 V, so the current meets open switches, and the warnings began at the
 strips on RTOP and moved down the open short path one strip per iteration.
 ``running_state.inc`` now sets the six TC gate nodes to the levels of the TC code, and the
-tc bench and the model bench's rtrim sweep set the same gates and RTOP at 0.14 V.
+tc bench and the model bench's rtrim sweep, which hold rtrim at their top level, take the
+same gates from ``tc_gates.inc`` and set RTOP at 0.14 V.
 
 All 13 benches ran at tt before and after, on a copy of commit ce874ef. The warnings went
 to none, and gmin stepping in the operating-point benches went from 153 points to 3.

@@ -61,7 +61,7 @@ corner, source and run, the model's parameters and the main curves.
 |---|---|---|---|---|
 | Output error after a 1 us ramp, mid code, tt (function_tt) | 5% | 2.17% | tt | drawn leaves, mirror schematic |
 | Output error after a 1 us ramp, mid code, untrimmed (function) | 40% | 11.8% | ff_hot | drawn leaves, mirror schematic |
-| Output error at the codes the production trim picks (iout_trimmed) | 3% | 0.50% | ss_cold, codes 9 and 4, trimmed at 27 C, 3.3 V | drawn leaves, mirror schematic |
+| Output error at the codes the production trim picks (iout_trimmed) | 3% | 0.51% | ss_cold, codes 9 and 4, trimmed at 27 C, 3.3 V | drawn leaves, mirror schematic |
 | The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.26% | tt, seed 17 | drawn leaves, mirror schematic |
 | Output change over 2.7 to 3.6 V (line) | 2% | 0.10% | ff_hot | drawn leaves, mirror schematic |
 | Output change for 0.3 V to VDD - 0.8 V at 2.7 V (compliance) | 1% | 0.0035% | ff_hot | drawn leaves, mirror schematic |
@@ -104,13 +104,13 @@ The TC trim's rows, from the same run:
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Replica gm against 27 C over -40 to 125 C at the picked codes (gm_tc_trimmed) | 1.5% | 0.55% | ff_hot, codes 24 and 5 | drawn leaves, mirror schematic |
-| The same at forced value codes 0 and 31 (gm_tc_value_ends) | 1.5% | 0.79% | ss_cold, code 31 | drawn leaves, mirror schematic |
+| The same at forced value codes 0 and 31 (gm_tc_value_ends) | 1.5% | 0.78% | ss_cold, code 31 | drawn leaves, mirror schematic |
 | Fall of R's slope from TC code 4 to 7 (tc_range_up) | at least 120 ppm/K | 123.5 ppm/K | ff_hot | drawn rtrim |
 | Rise of R's slope from TC code 4 to 0 (tc_range_down) | at least 120 ppm/K | 160.6 ppm/K | ff_hot | drawn rtrim |
 | Least step of R's slope between TC codes (tc_monotonic) | at least 20 ppm/K | 39.7 ppm/K | ff_hot | drawn rtrim |
 | Greatest step of R's slope, tt (tc_step_max) | 45 ppm/K | 43.2 ppm/K | tt | drawn rtrim |
 | 27 C resistance over the TC codes against TC code 4, tt (tc_swap_low, tc_swap_high) | -0.78% to +0.40% | -0.002% to +0.002% | tt | drawn rtrim |
-| Change of R's slope between value codes 0 and 31 (value_slope_shift) | 15 ppm/K | 11.7 ppm/K | ss_cold | drawn rtrim |
+| Change of R's slope between value codes 0 and 31 (value_slope_shift) | 15 ppm/K | 11.8 ppm/K | ss_cold | drawn rtrim |
 | Output error at forced TC codes 0 and 7 (iout_trimmed_tc_ends) | 3% | 1.29% | ff_hot, TC 0 | drawn leaves, mirror schematic |
 | Value steps, spans and monotonic at TC codes 0 and 7 (trim_*_tc_ends) | as the rows above | 1.63% to 2.56%, 25.19% and 39.45% at tt; 1.57% least step | tt; ff_hot, TC 0 | drawn leaves, mirror schematic |
 | Saturation margin at forced TC codes 0 and 7 (saturation_margin_tc_ends) | at least 50 mV | 63.0 mV | ff_hot, TC 7 | drawn leaves, mirror schematic |
