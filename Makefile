@@ -10,7 +10,7 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all tables plots gds rules test pending pytest signoff crossings trim-mismatch rtrim-netlist trim-design model-records datasheet-plots clean
+.PHONY: all tables plots gds rules nwell-junctions test pending pytest signoff crossings trim-mismatch rtrim-netlist trim-design model-records datasheet-plots clean
 
 # MAIN JOB
 # It simulates the drawn leaves, so their layouts are built first.
@@ -43,6 +43,10 @@ gds: $(VENV)/ready
 rules: gds
 	$(PYTHON) tools/rules.py $(BLOCKS:%=build/gds/%.gds)
 
+# The NWell junctions of the power-down bench, from the drawn leaves.
+nwell-junctions: gds
+	$(PYTHON) tools/nwell_junctions.py
+
 # WHAT CI RUNS
 test: pending pytest rules signoff
 
@@ -51,7 +55,8 @@ pending:
 	@echo "signoff/pending: rows not met yet"
 	@cat signoff/pending
 
-pytest: $(VENV)/ready
+# Some tests read the drawn leaves.
+pytest: gds
 	$(PYTHON) -m pytest -q
 
 # Every configuration runs, and any FAIL or ERROR fails the target at the end.
@@ -91,6 +96,8 @@ datasheet-plots: model-records
 	done
 	$(PYTHON) tools/plot_datasheet.py --records build --out doc
 	$(PYTHON) tools/plot_startup.py --run build/model/tt --out doc/startup_tt.png
+	signoff sim $(CONFIG) power
+	$(PYTHON) tools/plot_power.py --runs build/signoff/rosterbias.sim.power/spec/power --out doc/power.png
 
 clean:
 	rm -rf build

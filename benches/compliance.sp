@@ -17,6 +17,7 @@ CSUP vdd 0 1n                   ; supply decoupling
 
 .include trim_pins.inc
 .include tc_pins.inc
+.include en_pin.inc
 
 * LOAD VOLTAGE
 * Level k of nine, from 0.3 V to VDD - 0.8 V.
@@ -28,7 +29,7 @@ VLOAD load 0 dc {0.3+span*level/8}
 * The output named by swept runs to the load source through 1 ohm, and the others stay on
 * their next stages. The control block sweeps each output in turn.
 .param swept=0
-XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias
+XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense en rosterbias
 VM0 o0 n0 0
 VM1 o1 n1 0
 VM2 o2 n2 0

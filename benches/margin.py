@@ -7,6 +7,9 @@ from rosterbias import bench
 
 CONDITIONS = [(-40, 2.7), (-40, 3.6), (125, 2.7), (125, 3.6)]
 INSTANCES = {"core": "xdut.xcore", "mirror": "xdut.xmirror"}
+# The power-down switches and the EN buffer sit at a rail while the macro runs, so only the
+# devices on the core's and the mirror's gate lines are held to saturation.
+ANALOG_GATES = {"pg", "pc", "kick", "gn", "gate"}
 
 
 def main():
@@ -20,6 +23,8 @@ def main():
     devices = []
     for leaf, path in INSTANCES.items():
         for name, model, nets in bench.working_transistors(bench.leaf_text(env["SIGNOFF_NETLIST"], leaf)):
+            if nets.split()[1] not in ANALOG_GATES:
+                continue
             devices.append((f"{path}.{name}", f"@n.{path}.{name}.n{model}", nets))
 
     # OPERATING POINTS

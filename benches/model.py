@@ -66,11 +66,11 @@ def rtrim_sweep(env):
 def core_sweep(env):
     # The blocks wired as in the top, with an ammeter between the core and rtrim.
     wiring = "\n".join([
-        "XCORE vdd 0 pg pc kick rsense core",
+        "XCORE vdd 0 pg pc kick rsense en core",
         "VRT rsense rtop_trim 0",
         "XTRIM vdd 0 rtop_trim t4 t3 t2 t1 t0 c2 c1 c0 rtrim",
-        "XSTART vdd 0 pg pc kick startup",
-        "XMIRROR vdd pg pc o0 o1 o2 o3 mirror",
+        "XSTART vdd 0 pg pc kick en startup",
+        "XMIRROR vdd 0 pg pc o0 o1 o2 o3 mirror",
         "XROUTES vdd 0 pg pc kick rsense routes",
     ])
     points = [(temp, code, 4, 3.3) for temp in CORE_TEMPS for code in CORE_CODES]
@@ -95,7 +95,8 @@ def noise_sweep(env):
         "VSUP sup 0 dc {vdd} ac 1", "RSUP sup vdd 1", "CSUP vdd 0 1n",
         f".include {FIXTURES / 'trim_pins.inc'}",
         f".include {FIXTURES / 'tc_pins.inc'}",
-        "XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias",
+        f".include {FIXTURES / 'en_pin.inc'}",
+        "XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense en rosterbias",
         f".include {FIXTURES / 'next_stages.inc'}",
         # one volt per ampere of IOUT0
         "HSENSE nout 0 VM0 1", "RNOUT nout 0 1G",

@@ -17,8 +17,9 @@ CSUP vdd 0 1n                   ; supply decoupling
 
 .include trim_pins.inc
 .include tc_pins.inc
+.include en_pin.inc
 
-XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias
+XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense en rosterbias
 
 .include next_stages.inc
 

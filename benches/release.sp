@@ -9,15 +9,16 @@
 VSUP sup 0 pwl(0 0 1u {vdd})
 RSUP sup vdd 1                  ; source impedance
 CSUP vdd 0 1n                   ; supply decoupling
+.include en_pin.inc
 
-XSTART vdd 0 pg pc kick startup
+XSTART vdd 0 pg pc kick en startup
 XROUTES vdd 0 pg pc kick rtop routes
 
 * CORE WITH ITS BRANCH CURRENT FORCED
 * The trim resistor is replaced by ITEST, which climbs from 0 to 4 uA between 20 us and
 * 420 us. M2 then carries ITEST, and the PMOS diode carries ITEST plus the start sink,
 * as in the running core, through the core's own strings and cascodes.
-XCORE vdd 0 pg pc kick rtop core
+XCORE vdd 0 pg pc kick rtop en core
 ITEST rtop 0 pwl(0 0 20u 0 420u 4u)
 
 * The release edge stopped the solver at reltol=1e-4 in the startup bench's slow ramps

@@ -5,7 +5,7 @@
 + v(xdut.xcore.gn)=0.80 v(xdut.xcore.y1)=0.34 v(xdut.xcore.y2)=0.40
 + v(xdut.xcore.x3)={vdd-0.27} v(xdut.xcore.x4)={vdd-0.27}
 + v(xdut.xmirror.x0)={vdd-0.27} v(xdut.xmirror.x1)={vdd-0.27}
-+ v(xdut.xmirror.x2)={vdd-0.27} v(xdut.xmirror.x3)={vdd-0.27}
++ v(xdut.xmirror.x2)={vdd-0.27} v(xdut.xmirror.x3)={vdd-0.27} v(xdut.xmirror.gate)={vdd-0.83}
 + v(xdut.xstart.sense)={vdd} v(xdut.xstart.sc)={vdd} v(xdut.xstart.pwd)=0 v(xdut.xstart.pwu)={vdd}
 + v(xdut.xstart.vbn)=0 v(xdut.xstart.w2)={vdd-0.22} v(xdut.xstart.wout)={vdd-0.22}
 

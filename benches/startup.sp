@@ -18,18 +18,9 @@ CSUP vdd 0 1n                   ; supply decoupling
 
 .include trim_pins.inc
 .include tc_pins.inc
+.include en_pin.inc
 
-* BLOCKS AS IN THE TOP
-* VCORE reads the core's own supply current, both branches. VKICK and VPG read
-* every current that the start-up injects into the core.
-VCORE vdd vdd_core 0
-XCORE vdd_core 0 pg pc kick rsense core
-XTRIM vdd 0 rsense t4 t3 t2 t1 t0 c2 c1 c0 rtrim
-XSTART vdd 0 pg_start pc kick_start startup
-VKICK kick_start kick 0
-VPG pg_start pg 0
-XMIRROR vdd pg pc o0 o1 o2 o3 mirror
-XROUTES vdd 0 pg pc kick rsense routes
+.include blocks.inc
 
 * KNOWN-ANSWER SOURCE
 * Zero in the product runs. The known-answer test sets 5 nA, which the residual must read.

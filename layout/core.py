@@ -11,6 +11,7 @@ import kit  # noqa: E402
 # The unit counts and lengths must match the rppd strings of the core netlist, which LVS reads.
 PSTRING_UNITS = 8           # PG to PC
 NSTRING_UNITS = 6           # KICK to GN
+PULL_UNITS = 5              # PG and KICK to their power-down switches
 PSTRING_LENGTH = 19.7       # um, one unit
 NSTRING_LENGTH = 18.4
 STRING_WIDTH = 0.5
@@ -22,6 +23,9 @@ NMOS_CASCODE = {"w": "28u", "l": "1.6u", "ng": "4"}     # M1C, M2C
 NMOS_DUMMY = {"w": "7u", "l": "6.8u", "ng": "1"}        # one finger of each row's unit
 CASCODE_DUMMY = {"w": "7u", "l": "1.6u", "ng": "1"}
 PMOS_HALF = {"w": "24u", "l": "4.8u", "ng": "3"}        # half of M3, M4, M3C, M4C
+BUFFER_NMOS = {"w": "1u", "l": "1u", "ng": "1"}         # EN buffer
+BUFFER_PMOS = {"w": "2u", "l": "1u", "ng": "1"}
+SWITCH = {"w": "1u", "l": "0.45u", "ng": "1"}           # PG pull-up, KICK pull-down
 
 # LAYERS
 GATPOLY = kit.GATPOLY
@@ -109,6 +113,15 @@ def mos_row(units, y, gate_up):
     return columns, gate_y
 
 
+def one_finger(device, x, y, gate_y):
+    """A one-finger device at (x, y) with its gate run on poly to gate_y; its strips' x and its gate's x."""
+    place(device, x, y)
+    (centre, length), = centres(device, GATPOLY)
+    height = activ_size(device)[1]
+    box(GATPOLY, x + centre - length / 2, min(gate_y, y + height), x + centre + length / 2, max(gate_y, y))
+    return [x + s for s, _ in centres(device, METAL1)], x + centre
+
+
 def tie_dummy(column, y_strips, y_tie):
     strips, _ = column
     box(METAL1, strips[0] - 0.08, min(y_strips, y_tie), strips[-1] + 0.08, max(y_strips, y_tie))
@@ -161,8 +174,8 @@ def isolated_well(x0, x1, top):
     place(kit.pcell("ptap1", w=f"{x1 - x0 - 1.4:.2f}u", l="1u"), x0 + 0.7, WELL_TIE_Y - 0.5)
 
 
-def string(x_left, y0, units, length, layer):
-    """Horizontal rppd strips in series with a dummy at each end; the two end pads as (x, y)."""
+def string(x_left, y0, units, length):
+    """Horizontal rppd strips in series with a dummy at each end; the pad of every node from the bottom, as (x, y)."""
     unit = kit.pcell("rppd", w=f"{STRING_WIDTH}u", l=f"{length}u")
     x_right = x_left + length
     left, right = x_left - 0.28, x_right + 0.28
@@ -178,10 +191,10 @@ def string(x_left, y0, units, length, layer):
         box(METAL1, left - 0.15, y - 0.23, right + 1.3, y + 0.23)
     box(METAL1, right + 1.0, ys[0] - 0.23, right + 1.3, ys[-1] + 0.23)
 
-    ends = [(left, ys[1]), (left if units % 2 == 0 else right, ys[units])]
-    for x, y in ends:
-        via(x, y, "Metal1", layer)
-    return ends
+    nodes = [(left, ys[1])]
+    nodes += [(right if k % 2 else left, (ys[k] + ys[k + 1]) / 2) for k in range(1, units)]
+    nodes.append((left if units % 2 == 0 else right, ys[units]))
+    return nodes
 
 
 # NMOS ROWS
@@ -294,11 +307,19 @@ bus(46.5, [s[0][i] for s in m4 for i in (1, 3)])                                
 
 # CASCODE BIAS STRINGS
 # The PMOS string leaves on Metal2 and the NMOS string on Metal4, so that their routes to the trunks never meet.
+# Each column starts at PC or GN and runs on past PG or KICK with the units of its power-down pull,
+# whose far end leaves at the top on Metal4.
 x_pstring = 69.0
 x_nstring = x_pstring + PSTRING_LENGTH + 3.2
-pg_end, pc_end = string(x_pstring, BOTTOM_TIE_Y, PSTRING_UNITS, PSTRING_LENGTH, "Metal2")
-kick_end, gn_end = string(x_nstring, BOTTOM_TIE_Y, NSTRING_UNITS, NSTRING_LENGTH, "Metal4")
-string_top = BOTTOM_TIE_Y + (max(PSTRING_UNITS, NSTRING_UNITS) + 1) * STRING_PITCH
+pstring = string(x_pstring, BOTTOM_TIE_Y, PSTRING_UNITS + PULL_UNITS, PSTRING_LENGTH)
+nstring = string(x_nstring, BOTTOM_TIE_Y, NSTRING_UNITS + PULL_UNITS, NSTRING_LENGTH)
+pc_end, pg_end, pg_pull_end = pstring[0], pstring[PSTRING_UNITS], pstring[-1]
+gn_end, kick_end, kick_pull_end = nstring[0], nstring[NSTRING_UNITS], nstring[-1]
+for x, y in (pc_end, pg_end):
+    via(x, y, "Metal1", "Metal2")
+for x, y in (gn_end, kick_end, pg_pull_end, kick_pull_end):
+    via(x, y, "Metal1", "Metal4")
+string_top = BOTTOM_TIE_Y + (max(PSTRING_UNITS, NSTRING_UNITS) + PULL_UNITS + 1) * STRING_PITCH
 
 # ends to the trunks
 for net, (x, y) in (("PG", pg_end), ("PC", pc_end)):
@@ -311,7 +332,8 @@ for net, (x, y) in (("KICK", kick_end), ("GN", gn_end)):
 # dummies to the substrate ties
 box(METAL1, STRAP_X, BOTTOM_TIE_Y - 0.23, x_nstring, BOTTOM_TIE_Y + 0.23)
 x_tie = x_nstring + NSTRING_LENGTH + 1.9
-place(kit.pcell("ptap1", w="1u", l=f"{(NSTRING_UNITS + 1) * STRING_PITCH + 1:g}u"), x_tie, BOTTOM_TIE_Y - 0.5)
+tie_length = (NSTRING_UNITS + PULL_UNITS + 1) * STRING_PITCH + 1
+place(kit.pcell("ptap1", w="1u", l=f"{tie_length:g}u"), x_tie, BOTTOM_TIE_Y - 0.5)
 box(METAL1, x_tie - 0.6, BOTTOM_TIE_Y - 0.23, x_tie + 0.5, BOTTOM_TIE_Y + 0.23)
 
 # PG FILTER
@@ -329,6 +351,67 @@ box(TOPMETAL1, 65.18, pgf_y - 0.82, cap_x + 2.0, pgf_y + 0.82)
 via(52.6, 50.3, "Metal1", "Metal5")
 box(METAL5, 52.25, 49.8, cap_x, 50.8)
 
+# POWER-DOWN
+# The EN buffer and the two switches sit between the NMOS and PMOS rows, the NMOS above the top
+# substrate tie and the PMOS in a tongue of the loads' NWell, with all gate contacts on one line.
+buffer_nmos = kit.pcell("nmosHV", **BUFFER_NMOS)
+buffer_pmos = kit.pcell("pmosHV", **BUFFER_PMOS)
+switch_nmos = kit.pcell("nmosHV", **SWITCH)
+switch_pmos = kit.pcell("pmosHV", **SWITCH)
+x_buffer = 43.0             # the first source drop clears the end of the top tie's Metal1 (M1.b)
+nmos_y = top_tie_y + 1.2
+pmos_y = nmos_y + 2.3
+control_y = nmos_y + 1.65
+n_sources, p_sources = [], []
+
+# buffer, drains joined straight up
+drains, gates = [], []
+for x in (x_buffer, x_buffer + 3.0):
+    (n_source, drain), gate = one_finger(buffer_nmos, x, nmos_y, control_y)
+    (p_source, _), _ = one_finger(buffer_pmos, x, pmos_y, control_y)
+    via(gate, control_y, "GatPoly", "Metal1")
+    box(METAL1, drain - 0.1, nmos_y, drain + 0.1, pmos_y + activ_size(buffer_pmos)[1])
+    drains.append(drain)
+    gates.append(gate)
+    n_sources.append(n_source)
+    p_sources.append(p_source)
+
+# switches
+x_pull_up, x_pull_down = x_buffer + 6.0, x_buffer + 8.0
+(p_source, pg_pull_drain), pull_up_gate = one_finger(switch_pmos, x_pull_up, pmos_y, control_y)
+(n_source, kick_pull_drain), pull_down_gate = one_finger(switch_nmos, x_pull_down, nmos_y, control_y)
+for x in (pull_up_gate, pull_down_gate):
+    via(x, control_y, "GatPoly", "Metal1")
+n_sources.append(n_source)
+p_sources.append(p_source)
+
+# well, thick oxide and supplies
+switch_width = activ_size(switch_nmos)[0]
+box(NWELL, x_buffer - 0.62, pmos_y - 0.62, x_pull_up + switch_width + 0.62, 27.4)
+box(THICKGATEOX, x_buffer - 0.7, top_tie_y + 1.2, x_pull_down + switch_width + 0.7, pmos_y + 2.7)
+for x in n_sources:
+    box(METAL1, x - 0.1, top_tie_y, x + 0.1, nmos_y + 0.5)
+for x in p_sources:
+    box(METAL1, x - 0.1, pmos_y + 0.5, x + 0.1, 28.7)
+
+# gates: EN from the left edge, en_inverted on to the pull-down, en_buffered to the pull-up
+box(METAL2, -54.0, control_y - 0.15, gates[0], control_y + 0.15)
+via(gates[0], control_y)
+box(METAL1, drains[0], control_y - 0.15, gates[1], control_y + 0.15)
+box(METAL2, gates[1], control_y - 0.15, pull_down_gate, control_y + 0.15)
+via(gates[1], control_y)
+via(pull_down_gate, control_y)
+box(METAL1, drains[1], control_y - 0.15, pull_up_gate, control_y + 0.15)
+
+# pulls on Metal4, through the gap between the trunks and the strings
+# The KICK pull turns left of the PG pull and ends below it, so that the two never cross.
+for (x, y), drain, drain_y, x_turn in ((kick_pull_end, kick_pull_drain, nmos_y + 0.5, 65.0),
+                                       (pg_pull_end, pg_pull_drain, pmos_y + 0.5, 66.0)):
+    box(METAL4, x_turn - 0.25, y - 0.25, x, y + 0.25)
+    box(METAL4, x_turn - 0.25, y - 0.25, x_turn + 0.25, drain_y + 0.25)
+    box(METAL4, drain, drain_y - 0.25, x_turn + 0.25, drain_y + 0.25)
+    via(drain, drain_y, "Metal1", "Metal4")
+
 # TRUNKS
 trunk("GN", [gn_y, CASCODE_Y + 5.0], gn_end[1])
 trunk("KICK", [kick_y, 33.0], kick_end[1])
@@ -342,5 +425,6 @@ kit.label(core, "PG", METAL3, (TRUNK_X["PG"], 45.0))
 kit.label(core, "PC", METAL3, (TRUNK_X["PC"], 25.0))
 kit.label(core, "KICK", METAL3, (TRUNK_X["KICK"], 25.0))
 kit.label(core, "RTOP", METAL2, (tie_x, RTOP_Y))
+kit.label(core, "EN", METAL2, (-53.7, control_y))
 
 kit.write(core, "core")

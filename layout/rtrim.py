@@ -185,35 +185,35 @@ for (net, side), box in buses.items():
         vias(kit.VIA1, *shrink(box))
 
 # BUFFERS
-# Two minimum inverters a pin, PMOS under NMOS. A value bit's pair sits left of its switch's
+# Two small inverters a pin, PMOS under NMOS. A value bit's pair sits left of its switch's
 # gate contact, the second inverter's output straight under it. A TC bit's first inverter sits
 # so under its long switch and its second under its short switch, a Metal1 run between them.
-pmos = kit.pcell("pmosHV", w="2u", l="0.45u", ng="1")
-nmos = kit.pcell("nmosHV", w="1u", l="0.45u", ng="1")
+pmos = kit.pcell("pmosHV", w="2u", l="1u", ng="1")
+nmos = kit.pcell("nmosHV", w="1u", l="1u", ng="1")
 gate_lines = []
-pins = [(f"TRIM{bit}", starts[f"switch{bit}"] - 4.05, starts[f"switch{bit}"] - 1.85, False)
+pins = [(f"TRIM{bit}", starts[f"switch{bit}"] - 5.15, starts[f"switch{bit}"] - 2.4, False)
         for bit in range(5)]
-pins += [(f"TC{bit}", starts[f"tc{bit}_long"] - 1.85, starts[f"tc{bit}_short"] - 1.85, True)
+pins += [(f"TC{bit}", starts[f"tc{bit}_long"] - 2.4, starts[f"tc{bit}_short"] - 2.4, True)
          for bit in range(3)]
 for pin, first, second, both in pins:
     for x in (first, second):
         place(pmos, x, -12.6)
         place(nmos, x, -9.1)
-        rect(kit.GATPOLY, x + 0.34, -10.42, x + 0.79, -9.28)
+        rect(kit.GATPOLY, x + 0.34, -10.42, x + 1.34, -9.28)
         rect(kit.GATPOLY, x - 0.37, -10.08, x + 0.34, -9.62)
         rect(kit.CONT, x - 0.30, -9.93, x - 0.14, -9.77)
         rect(kit.METAL1, x - 0.40, -10.0, x - 0.04, -9.7)
         rect(kit.METAL1, x + 0.07, -13.4, x + 0.23, -12.6)
         rect(kit.METAL1, x + 0.07, -8.1, x + 0.23, -7.45)
-        rect(kit.METAL1, x + 0.9, -10.6, x + 1.06, -9.1)
-    rect(kit.METAL1, first + 0.9, -10.0, second - 0.04, -9.7)
+        rect(kit.METAL1, x + 1.45, -10.6, x + 1.61, -9.1)
+    rect(kit.METAL1, first + 1.45, -10.0, second - 0.04, -9.7)
 
     # pin and switch gates
     vias(kit.VIA1, first - 0.315, -9.945, first - 0.125, -9.755)
     rect(kit.METAL2, first - 0.42, -16.0, first - 0.02, -9.6)
     kit.label(top, pin, kit.METAL2_TEXT, (first - 0.22, -15.8))
     for output in (first, second) if both else (second,):
-        gate = output + 0.98
+        gate = output + 1.53
         rect(kit.METAL1, gate - 0.145, -10.6, gate + 0.145, -9.1)
         vias(kit.VIA1, gate - 0.095, -9.945, gate + 0.095, -9.755)
         rect(kit.METAL2, gate - 0.25, -10.1, gate + 0.25, -0.2)

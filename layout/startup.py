@@ -9,6 +9,7 @@ import kit  # noqa: E402
 from kit import CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, THICKGATEOX, TOPMETAL1, VIA1, VIA2  # noqa: E402
 
 RAIL_Y = 9.0                # bottom of the tie rows, above the 8 um devices
+LEFT_EDGE = -1.5            # the block's left side, at the thick gate oxide's edge
 TRACK_TOP = -1.6
 TRACK_PITCH = 0.6
 DROP_PITCH = 0.6            # least spacing of two M2 drops into the channel
@@ -21,23 +22,33 @@ PMOS_ROW = [
     ("MW2", "pmosHV", 8, 1, 1, ["VDD", "W2"], "W2"),
     ("MW4", "pmosHV", 8, 1, 1, ["W1", "WIN"], "WIN"),
     ("MW3", "pmosHV", 8, 1, 1, ["W2", "WOUT"], "WIN"),
-    ("MDP", "pmosHV", 1, 10, 1, ["DIVS", "VBN"], "VBN"),
+    ("MDP", "pmosHV", 1, 10, 1, ["VBN", "DIVE"], "VBN"),
+    ("MDE", "pmosHV", 2, 0.45, 1, ["DIVE", "DIVS"], "en_inverted"),
     ("MDS", "pmosHV", 2, 0.45, 1, ["VDD", "DIVS"], "PWU"),
     ("MSK", "pmosHV", 1, 0.45, 1, ["WOUT", "KICK"], "PWU"),
     ("MCW", "pmosHV", 1, 0.45, 1, ["VDD", "WIN"], "PWD"),
-    ("XI1P", "pmosHV", 2, 0.45, 1, ["VDD", "PWD"], "SENSE"),
-    ("XI2P", "pmosHV", 2, 0.45, 1, ["VDD", "PWU"], "PWD"),
+    ("MWE", "pmosHV", 1, 0.45, 1, ["VDD", "WIN"], "en_buffered"),
+    ("XI1P", "pmosHV", 2, 1, 1, ["VDD", "PWD"], "SENSE"),
+    ("XI2P", "pmosHV", 2, 1, 1, ["VDD", "PWU"], "PWD"),
+    ("MEN2P", "pmosHV", 2, 1, 1, ["VDD", "en_buffered"], "en_inverted"),
+    ("MEN1P", "pmosHV", 2, 1, 1, ["VDD", "en_inverted"], "EN"),
 ]
 NMOS_ROW = [
-    ("XI1N", "nmosHV", 1, 0.45, 1, ["VSS", "PWD"], "SENSE"),
-    ("XI2N", "nmosHV", 1, 0.45, 1, ["VSS", "PWU"], "PWD"),
+    ("MEN1N", "nmosHV", 1, 1, 1, ["VSS", "en_inverted"], "EN"),
+    ("MEN2N", "nmosHV", 1, 1, 1, ["VSS", "en_buffered"], "en_inverted"),
+    ("XI1N", "nmosHV", 1, 1, 1, ["VSS", "PWD"], "SENSE"),
+    ("XI2N", "nmosHV", 1, 1, 1, ["VSS", "PWU"], "PWD"),
     ("MDC", "nmosHV", 1, 0.45, 1, ["VSS", "VBN"], "PWU"),
-    ("MCS", "nmosHV", 1, 0.45, 1, ["VSS", "SNK"], "PWU"),
+    ("MVB", "nmosHV", 1, 0.45, 1, ["VSS", "VBN"], "en_inverted"),
+    ("MCE", "nmosHV", 1, 0.45, 1, ["VSS", "sink_clamp"], "en_buffered"),
+    ("MCS", "nmosHV", 1, 0.45, 1, ["sink_clamp", "SNK"], "PWU"),
     ("MSG", "nmosHV", 1, 0.45, 1, ["SNK", "PG"], "PWD"),
+    ("MSR", "nmosHV", 0.3, 10, 1, ["VSS", "SENSE"], "en_inverted"),
 ]
 # divider copies from the bottom up, all l=10u with one gate poly: (name, w, drain)
 DIVIDER = [("M8", 0.3, "SENSE"), ("M7", 0.3, "SNK"), ("MDN", 1, "VBN"), ("M6", 3, "WIN")]
-TRACKS = ["PG", "PC", "KICK", "VBN", "DIVS", "WIN", "W1", "W2", "WOUT", "SNK", "SC", "PWD", "PWU", "SENSE"]
+TRACKS = ["PG", "PC", "KICK", "VBN", "DIVS", "WIN", "W1", "W2", "WOUT", "SNK", "SC", "PWD", "PWU",
+          "EN", "en_inverted", "en_buffered", "DIVE", "sink_clamp", "SENSE"]
 
 top = gdstk.Cell("startup")
 drops = []                  # (net, x, y) where an M2 drop leaves a device for its track
@@ -84,6 +95,8 @@ def transistor(name, kind, w, l, ng, strips, gate, x):
             box(METAL1, centre - 0.08, w / ng, centre + 0.08, RAIL_Y + 0.5)
         else:
             via1(centre, 0.145)
+            if w / ng < 0.5:
+                box(METAL1, centre - 0.105, 0, centre + 0.105, 0.5)    # M1.d: a 0.3 um strip's pad alone is too small
             drops.append((net, centre, 0.145))
 
     # Short gates leave through a Metal1 spur on the left, because a drop between
@@ -141,7 +154,7 @@ box(NWELL, -1.0, -1.0, pmos_end + 1.0, RAIL_Y + 2.0)
 ptap_length = round(nmos_end - nmos_start, 2)
 top.add(gdstk.Reference(kit.pcell("ptap1", w=f"{ptap_length}u", l="1u"), (nmos_start, RAIL_Y)))
 box(METAL1, nmos_start, RAIL_Y, nmos_start + ptap_length, RAIL_Y + 1)
-box(THICKGATEOX, -1.5, -1.5, nmos_end + 1.0, RAIL_Y + 2.5)
+box(THICKGATEOX, LEFT_EDGE, -1.5, nmos_end + 1.0, RAIL_Y + 2.5)
 
 # CHANNEL
 order = sorted(position for _, position, _ in drops)
@@ -150,7 +163,8 @@ track_y = {net: TRACK_TOP - i * TRACK_PITCH for i, net in enumerate(TRACKS)}
 track_y["SENSE"] -= 0.4     # room for the capacitor's via stack
 for net, y in track_y.items():
     xs = [x for name, x, _ in drops if name == net]
-    box(METAL3, min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+    left = LEFT_EDGE if net == "EN" else min(xs) - 0.3     # EN runs out to the block's edge
+    box(METAL3, left, y - 0.15, max(xs) + 0.3, y + 0.15)
 for net, x, y in drops:
     box(METAL2, x - 0.15, y + 0.145, x + 0.15, track_y[net] - 0.15)
     square(VIA2, x, track_y[net], 0.19)
@@ -172,6 +186,7 @@ kit.label(top, "VSS", kit.METAL1_TEXT, (nmos_start + 1.0, RAIL_Y + 0.5))
 for net in ("PG", "PC", "KICK"):
     xs = [x for name, x, _ in drops if name == net]
     kit.label(top, net, kit.METAL3_TEXT, (min(xs), track_y[net]))
+kit.label(top, "EN", kit.METAL3_TEXT, (LEFT_EDGE + 0.3, track_y["EN"]))
 
 # PROBES
 # Labelled so that the benches can read the release signals on a patched layout too.

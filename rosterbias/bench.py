@@ -92,7 +92,7 @@ set num_threads=1
 # points").
 FIXTURES = ROOT / "benches"
 SHUNT = ".option rshunt=1e13"
-TOP = "XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense rosterbias"
+TOP = "XDUT vdd 0 o0 o1 o2 o3 t4 t3 t2 t1 t0 c2 c1 c0 rsense en rosterbias"
 
 
 def running_state(prefix="xdut."):
@@ -132,6 +132,7 @@ def running_body(wiring=TOP, prefix="xdut.", supply="dc {vdd}", parameters="vdd=
         "CSUP vdd 0 1n",
         f".include {FIXTURES / 'trim_pins.inc'}",
         f".include {FIXTURES / 'tc_pins.inc'}",
+        f".include {FIXTURES / 'en_pin.inc'}",
         wiring,
         f".include {FIXTURES / 'next_stages.inc'}",
         running_state(prefix),

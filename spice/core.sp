@@ -1,4 +1,4 @@
-.subckt core VDD VSS PG PC KICK RTOP
+.subckt core VDD VSS PG PC KICK RTOP EN
 
 * PMOS LOADS
 XM3 X3 PG VDD VDD sg13_hv_pmos w=48u l=4.8u ng=6     ; 230 um2 unit: 0.10 uA/um, gm/ID 9 in tables/gmid_summary.csv
@@ -52,5 +52,27 @@ XM2D Y2 GN RTOP RTOP sg13_hv_nmos w=14u l=6.8u ng=2
 * constant to 2.4 ns and leaves the filter unchanged below 60 MHz.
 XCPG PGF VDD cap_cmim w=40u l=40u     ; 2.4 pF, holds Vsg through supply steps
 XRPG PG PGF VSS rppd w=1u l=3.5u b=0  ; 1 kohm
+
+* POWER-DOWN
+* EN low pulls PG to VDD and KICK to VSS, each through about 50 kohm, so that both move in
+* about a microsecond. Faster switches coupled PG and PC steps into the mirror, which drove
+* an output spike of 1.7 times its running current into the next stage. GN follows KICK
+* through the string, and PC follows PG, once no current flows.
+XMEN1P en_inverted EN VDD VDD sg13_hv_pmos w=2u l=1u       ; buffer as a trim bit's, l=1u for a tenth of the leakage hot
+XMEN1N en_inverted EN VSS VSS sg13_hv_nmos w=1u l=1u
+XMEN2P en_buffered en_inverted VDD VDD sg13_hv_pmos w=2u l=1u
+XMEN2N en_buffered en_inverted VSS VSS sg13_hv_nmos w=1u l=1u
+XMPGU pg_pull en_buffered VDD VDD sg13_hv_pmos w=1u l=0.45u   ; small gate: little charge onto PG
+XRPG1 PG pg_pull1 VSS rppd w=0.5u l=19.7u b=0                ; 5 x 10.4 kohm, the PMOS string's unit
+XRPG2 pg_pull1 pg_pull2 VSS rppd w=0.5u l=19.7u b=0
+XRPG3 pg_pull2 pg_pull3 VSS rppd w=0.5u l=19.7u b=0
+XRPG4 pg_pull3 pg_pull4 VSS rppd w=0.5u l=19.7u b=0
+XRPG5 pg_pull4 pg_pull VSS rppd w=0.5u l=19.7u b=0
+XMKD kick_pull en_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u
+XRKD1 KICK kick_pull1 VSS rppd w=0.5u l=18.4u b=0            ; 5 x 9.7 kohm, the NMOS string's unit
+XRKD2 kick_pull1 kick_pull2 VSS rppd w=0.5u l=18.4u b=0
+XRKD3 kick_pull2 kick_pull3 VSS rppd w=0.5u l=18.4u b=0
+XRKD4 kick_pull3 kick_pull4 VSS rppd w=0.5u l=18.4u b=0
+XRKD5 kick_pull4 kick_pull VSS rppd w=0.5u l=18.4u b=0
 
 .ends core

@@ -58,7 +58,7 @@ def test_leaf_text_prefers_the_netlist(tmp_path):
     netlist.write_text(".subckt core VDD VSS PG PC KICK RTOP\nX0 a b c VSS sg13_hv_nmos w=1u l=1u\n.ends\n")
 
     assert bench.working_transistors(bench.leaf_text(netlist, "core")) == [("x0", "sg13_hv_nmos", "a b c")]
-    assert ("xm0a", "sg13_hv_pmos", "x0 pg vdd") in bench.working_transistors(bench.leaf_text(netlist, "mirror"))
+    assert ("xm0a", "sg13_hv_pmos", "x0 gate vdd") in bench.working_transistors(bench.leaf_text(netlist, "mirror"))
 
 
 def test_working_transistors_leave_out_dummies():

@@ -163,10 +163,11 @@ def whole_macro(text, corner, work, tied):
 VSUP sup 0 pwl(0 0 1u 3.3)
 RSUP sup vdd 1
 CSUP vdd 0 1n
-XCORE vdd 0 PG PC KICK rsense core
+.include {ROOT / 'benches' / 'en_pin.inc'}
+XCORE vdd 0 PG PC KICK rsense en core
 RDEG rsense 0 {ohms}
-XSTART vdd 0 PG PC KICK startup
-XMIRROR vdd PG PC o0 o1 o2 o3 mirror
+XSTART vdd 0 PG PC KICK en startup
+XMIRROR vdd 0 PG PC o0 o1 o2 o3 mirror
 XROUTES vdd 0 PG PC KICK rsense routes
 {replicas}
 .control

@@ -132,16 +132,16 @@ def netlist():
     # buffers
     lines += ["* BUFFERS",
               "* A 1 on a TRIM pin turns its switch on. A TC pin's first inverter drives the long",
-              "* path's switch and its second the short path's. Static nets, so minimum-size",
-              "* inverters drive even the 800 um bit-0 switch.", ""]
+              "* path's switch and its second the short path's. Static nets, so small inverters",
+              "* drive even the 800 um bit-0 switch.", ""]
     pins = [(f"TRIM{bit}", f"trim{bit}_inverted", f"gate{bit}") for bit in (4, 3, 2, 1, 0)]
     pins += [(f"TC{bit}", f"tc{bit}_inverted", f"tc{bit}_buffered") for bit in (2, 1, 0)]
     for pin, first, second in pins:
         lines.append(f"* {pin}")
         for stage, (gate, drain) in (("first", (pin, first)), ("second", (first, second))):
-            note = " ; small, static" if pin == "TRIM4" and stage == "first" else ""
-            lines.append(f"XM{stage}_pmos_{pin.lower()} {drain} {gate} VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1{note}")
-            lines.append(f"XM{stage}_nmos_{pin.lower()} {drain} {gate} VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1")
+            note = " ; small, static; l=1u keeps hot leakage low" if pin == "TRIM4" and stage == "first" else ""
+            lines.append(f"XM{stage}_pmos_{pin.lower()} {drain} {gate} VDD VDD sg13_hv_pmos w=2u l=1u ng=1{note}")
+            lines.append(f"XM{stage}_nmos_{pin.lower()} {drain} {gate} VSS VSS sg13_hv_nmos w=1u l=1u ng=1")
         lines.append("")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
