@@ -8,9 +8,9 @@
 .param vdd=3.3
 .param code=16
 .param tc=4
-.param t_off=40u
-.param t_on=240u
-.param t_stop=300u
+.param t_off=30u
+.param t_on=130u
+.param t_stop=170u
 
 * SUPPLY
 VSUP sup 0 pwl(0 0 1u {vdd})
@@ -31,14 +31,14 @@ REN ens en 1k
 
 .control
 set num_threads=1
-save i(vcore) i(vsup) i(vm0) i(vm1) i(vm2) i(vm3) i(vwells) v(en) v(vdd) v(xstart.pwd)
-tran 20n 300u 0 200n
+save i(vcore) i(vsup) i(vm0) i(vm1) i(vm2) i(vm3) i(vwells) v(en) v(vdd) v(pg) v(xstart.pwd)
+tran 20n 170u 0 200n
 * for the datasheet's plot of the entry and the wake
 wrdata power_wave.txt i(vm0) v(en)
 
-let t_off = 40u
-let t_on = 240u
-let t_stop = 300u
+let t_off = 30u
+let t_on = 130u
+let t_stop = 170u
 let run_length = (t_stop - t_on) * 1e6
 
 * RUNNING VALUES
@@ -54,6 +54,13 @@ let half = v_top / 2
 * The time from EN crossing half the supply until every output stays under 1% of its
 * running value, and the highest output on the way, against its running value.
 meas tran t_fall when v(en)=$&half fall=1
+
+* PG PULL-UP
+* The time from EN falling until PG is within 0.1 V of the supply, which sets the shortest
+* EN pulse that stops the core.
+let pg_level = v_top - 0.1
+meas tran t_pg when v(pg)=$&pg_level rise=1 from=$&t_fall
+let pg_pullup = (t_pg - t_fall) * 1e6
 let t_idle = t_on - 20u
 let entry = 0
 let entry_peak = 0
@@ -130,6 +137,7 @@ let entry_pct = entry_peak * 100
 let wake_pct = wake_peak * 100
 let disabled_na = simulated_na + wells_na
 let output_na = idle_output * 1e9
+echo "pg_pullup_us = $&pg_pullup"
 echo "entry_us = $&entry"
 echo "entry_overshoot_pct = $&entry_pct"
 echo "disabled_simulated_na = $&simulated_na"

@@ -45,6 +45,10 @@ Pins
      - test
      - the core resistor's top (RTOP), with no switch in the macro, for the chip's
        analog test bus at production test; 200 fF and test-bus leakage at most
+   * - EN
+     - input
+     - static CMOS levels at VDD; 1 runs the macro, 0 powers it down, and the trim pins
+       keep their meaning in both states
 
 Operating conditions
 --------------------
@@ -65,6 +69,9 @@ Operating conditions
        output with an NMOS diode of two core units (14/6.8 um, two fingers, each)
    * - Trim pins
      - held static; a 1 at VDD, driven through 1 kohm with 1 ns edges in the benches
+   * - EN
+     - a 1 at VDD through 1 kohm in every bench that does not drive it; the power-down
+       benches drive it with 1 ns edges through 1 kohm
 
 Figures
 -------
@@ -646,6 +653,12 @@ Curves
    Drawn from the supply bench's run folders of the CI run of commit 3264e50 by
    ``tools/plot_supply.py``.
 
+.. figure:: power.png
+
+   IOUT0 into its next stage at the entry (left, EN falling at 0) and at the wake after
+   200 us of power-down (right, EN rising at 0), supply held, at the three corners and both
+   temperature ends. Drawn from the power bench's run folders by ``tools/plot_power.py``.
+
 .. figure:: noise.png
 
    Output current noise of IOUT0 at code 16. Lines are the model, points the .noise run
@@ -653,7 +666,7 @@ Curves
 
 .. figure:: layout_core.png
 
-   core, 167.2 x 61.3 um
+   core, 167.2 x 64.8 um
 
 .. figure:: layout_rtrim.png
 
@@ -661,7 +674,7 @@ Curves
 
 .. figure:: layout_startup.png
 
-   start-up, 100.7 x 22.1 um
+   start-up, 135.3 x 25.1 um
 
 The first five were drawn from the model and gm runs of the CI run of commit 12145d6
 (``tools/model_records.py --runs build/signoff/rosterbias/spec/model``, the gm logs beside
@@ -681,6 +694,13 @@ Integration notes
   the temperature range; the start-up releases at most once a ramp. A core that starts
   from its own leakage on a slow ramp at 125 C may release none, which leaves no start
   current behind either.
+- EN is a static CMOS input, never left open. EN low stops every output within a few
+  microseconds with no spike above its running value, holds the start-up armed and the
+  divider open, and leaves the leakage of the devices and wells, which is highest at ff and
+  125 C. EN high wakes the macro through the start-up, as a supply ramp does, also when it
+  rises during the supply ramp. An EN pulse shorter than the PG pull-up time leaves the
+  core running and the start-up released, and a longer one stops the core and re-arms the
+  start-up. A trim code may change while EN is low.
 - Each output must see its next stage between 0.3 V and VDD - 0.8 V. The benches load
   every output with a replica NMOS diode of two core units, and the compliance bench
   sweeps one output at a time while the others sit on their replicas.

@@ -8,9 +8,11 @@ S3). A second round (R11 to R17) ran the first circuit's netlists and read the
 layout and model plan. A third round (R18 to R22) read the plan of the
 temperature-coefficient trim against the kit's rppd model and the CI run of the design
 that had no TC trim. A fourth round (R23 to R27) ran the TC-trimmed design on its
-extracted leaves and read the plans of the power-down mode and of the drawn top; R27 is
-closed here, and R23 to R26 wait for the parts that they concern (``signoff/pending``). Every finding below changed the plan or the circuit, and
-each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
+extracted leaves and read the plans of the power-down mode and of the drawn top; R25 to
+R27 are closed here with the round's moderate findings (M1 to M3), and R23 and R24 wait
+for the drawn mirror and top (``signoff/pending``). Every finding below changed the plan
+or the circuit, and each names the test, bench or row of ``signoff/rosterbias.toml`` that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +269,56 @@ each names the test, bench or row of ``signoff/rosterbias.toml`` that covers it.
        corner, and the start-up rows and ``release_threshold`` with the new tie
        (7.19 us, 0.217 nA, one release a ramp, 0.386 to 1.299 uA), all in the CI run of
        commit 3264e50
+   * - R25
+     - Forcing PWD and PWU by EN leaves the latch released, so every wake ends dead.
+       SENSE holds VDD on 150 fF after release, and with the core off nothing pulls it
+       down, so at the wake the first inverter releases again within a gate delay and
+       no start current flows.
+     - serious
+     - While EN is low XMSR holds SENSE at VSS, and PWD and PWU follow through the
+       inverter pair to the armed state. XMSR is a 0.3/10 um NMOS, stronger than the
+       running sense copy but slow on SENSE, so that the re-arm comes as the core's
+       current falls (doc/notes.rst, "Crowbar at the re-arm").
+     - rows ``wake_time`` (WAKE_TIME) and ``wake_releases`` at every corner and both
+       temperature ends, ``pulse_wake_time`` (PULSE_WAKE); fault
+       ``sense_reset_missing`` (schematic and layout, caught by ``wake_time``)
+   * - R26
+     - The armed state closes the divider's switch, so a power-down that only clamps
+       VBN leaves the diode XMDP with the full supply across it, 5 to 8 uA.
+     - serious
+     - XMDE opens the divider in series while EN is low, and XMVB holds VBN at VSS
+       behind it. At the entry XMDE opens before PWU closes the divider's own switch,
+       so the divider never conducts into the clamp.
+     - row ``disabled_supply_current`` at every corner (DISABLED; pending at ff_hot,
+       125 C, where the mirror's cascode drains leak, doc/notes.rst, "Leakage in
+       power-down")
+   * - M1
+     - The disabled current must be budgeted node by node in the power-down state, with
+       the NWell-to-substrate junctions (about 1e4 um^2, 3 to 5 nA at 125 C), which no
+       netlist carries, as a computed term.
+     - moderate
+     - doc/notes.rst, "Leakage in power-down", gives each block's current at ff_hot,
+       125 C and the voltages that its devices hold. ``tools/nwell_junctions.py`` takes
+       every drawn well at VDD from the GDS and the mirror's from its unit footprints,
+       and the power bench adds the kit's ddnwpsub current for them (10.9 nA at 125 C,
+       3.6 V) to the simulated current.
+     - row ``disabled_supply_current``; ``tests/test_nwell_junctions.py`` checks the
+       include against the drawn leaves
+   * - M2
+     - No row bounded the output spike at the wake or after an EN pulse.
+     - moderate
+     - Rows ``wake_overshoot``, ``pulse_overshoot`` and ``wake_overshoot_ramp`` join
+       ``entry_overshoot`` at 120%. The first wake overshot by 2.1 times at ff, -40 C,
+       and the mirror's gates now sit behind 83 kohm (doc/notes.rst, "Overshoot at the
+       wake").
+     - rows ``entry_overshoot`` (ENTRY_OVER), ``wake_overshoot`` (WAKE_OVER) and
+       ``pulse_overshoot`` (PULSE_OVER)
+   * - M3
+     - A 100 ns EN pulse can be shorter than the PG switch's pull-up.
+     - moderate
+     - The power bench prints the pull-up time (``pg_pullup_us``, PG_PULLUP). A shorter
+       pulse leaves the core running and the start-up released, and a longer one stops
+       the core and re-arms it; the pulse bench checks 100 ns, 1 us and 10 us, with a
+       trim code change inside the last.
+     - rows ``pulse_wake_time``, ``pulse_overshoot`` and ``pulse_releases``
+

@@ -173,7 +173,7 @@ Layout traps in the kit's PCells
 - An ntap1's ``w`` is its x size, so a 1 um wide horizontal rail (NBL.a) is the
   PCell turned by 90 degrees. Its 0.24 um of NWell is too little inside thick gate
   oxide (NW.e1 asks 0.62 um), and its nBuLay needs 1.5 um to the next piece (NBL.b).
-- Thick gate oxide drawn by each small PCell breaks TGO.e at a 2.2 um inverter
+- Thick gate oxide drawn by each small PCell breaks TGO.e at the buffers' 2.75 um inverter
   pitch, so one rectangle covers the buffer row.
 - Via arrays larger than 3 by 3 need 0.29 um between cuts (V1.b1, V2.b1).
 - Magic gives the whole VDD and VSS diffusion to one shorted dummy in the extracted
@@ -612,3 +612,156 @@ again.
 Other options did less on the same decks. noopiter quieted the tc bench but not the gm
 bench, itl1=400 the gm bench but not the others, and rshunt=1e9 quieted the tc bench but
 moved R by 0.33%.
+
+Power-down mode
+---------------
+
+EN low stops the macro and holds the start-up armed, and EN high wakes it through the same
+start-up as a supply ramp. Each block that uses EN (core and start-up) takes the pin
+itself through a two-inverter buffer of its own, like a trim bit's, so that no buffered
+net runs between blocks. The inverters are l = 1 um, because an l = 0.45 um sg13_hv NMOS
+leaks about 210 pA at ff, 125 C and 3.6 V when off, and an l = 1 um one 22 pA. rtrim's 16
+buffer inverters went to l = 1 um for the same reason.
+
+What each block does while EN is low:
+
+- Core. A PMOS switch pulls PG to VDD and an NMOS switch pulls KICK to VSS, each through
+  five rppd units of its string (52 and 49 kohm). GN follows KICK through the NMOS string
+  and PC follows PG through the PMOS string once no current flows, so the core, its
+  cascodes and the mirror are all off, and RTOP falls to VSS.
+- Start-up. XMSR pulls SENSE to VSS, so PWD rises and PWU falls, and the start-up is
+  armed. XMDE, in series with the divider's own switch, opens the divider, and XMVB holds
+  VBN at VSS, so the Wilson source and the sink are off. XMWE holds the Wilson's gates at
+  VDD. XMCE opens the sink node's clamp.
+- The mirror's main gates sit behind 83 kohm of rppd (see "Overshoot at the wake").
+
+The order of the start-up's switches matters at both edges. At the entry the divider is
+already open through XMDS, because PWU is high while the macro runs. EN opens XMDE and
+closes XMVB within a gate delay, and PWU falls only later, once SENSE has fallen. So XMDS
+closes into a divider that XMDE already holds open, and VBN is clamped by XMVB before
+XMDC lets go of it. At the wake EN closes XMDE and releases XMVB with PWU still low, and
+the divider sets VBN and the start currents as it does on a supply ramp.
+
+The PG pull-up time sets the shortest EN pulse that stops the core. The power bench prints
+it as ``pg_pullup_us``, the time from EN falling until PG is within 0.1 V of the supply.
+A pulse shorter than that leaves the core running, and SENSE, which XMSR discharges only
+as the sense copy's current falls, keeps the start-up released. A longer pulse stops the
+core and re-arms the start-up. The EN pulse bench runs 100 ns, 1 us and 10 us.
+
+Output spike at the entry
+-------------------------
+
+The first cut pulled PG up with a 4/0.45 um PMOS and GN and KICK down with 2/0.45 um NMOS,
+with no resistors. The power bench on the schematic leaves at tt read an output spike of
+173% of the running current at the entry, 4 ns after EN fell. PG rose by 0.2 V in 5 ns,
+and the mirror's main gates coupled that step into their drains (X0 to X3). The cascodes,
+whose gate PC had not moved, then passed that charge into the next stage. A weak pull-up
+(1/10 um) alone still read 146%, because the switch's channel charge pulled PG down by
+5 mV when it turned on, and fast edges on KICK coupled PC down through M2C. Switches
+of 1/0.45 um, whose gates inject little charge, in series with 50 kohm move PG and KICK
+in about a microsecond. That change brought the spike to 103% at tt with the start-up's
+reset taken out.
+
+Crowbar at the re-arm
+---------------------
+
+With the reset in, the spike came back at 152%. At the re-arm PWD rises one gate delay
+before PWU falls, so XMSG (PG to the sink node) closed while XMCS (sink node to VSS) still
+conducted, and 0.2 mA ran out of PG for a nanosecond. XMCS now reaches VSS through XMCE,
+which EN opens before the re-arm, and the spike read 119%. The rest came from SENSE falling
+3.3 V in a nanosecond under a 1/0.45 um reset, which coupled into PC through the sense
+copy's cascode. The reset is now a 0.3/10 um NMOS, 7 to 9 uA, stronger than the 2 to 3 uA
+of the running sense copy but slow on SENSE's 150 fF, and the spike read 102%.
+
+Overshoot at the wake
+---------------------
+
+After the entry was clean, the wake overshot at the cold corners: 146% at tt and 210% at
+ff_hot, both at -40 C. At ff, -40 C and 3.6 V the Wilson source injects 13.4 uA into
+KICK, which lifts KICK to 2.1 V (its running value is about 1.0 V) before SENSE trips,
+and the loop carries about twice its final current when the start paths open. The mirror
+copied that. A smaller SENSE capacitor (54 fF) or half the start current did not help
+enough (176% and 184%, 155% with both), and both would have moved the start-up's own
+margins.
+
+The mirror's main gates now sit behind 83 kohm of rppd (four 0.5/39.4 um units) against
+their 9 pF, so that the outputs follow the core with about 0.75 us of lag. 31 kohm left
+128% at ff_hot, -40 C, and 83 kohm 101%, on the schematic leaves. The filter also moves the supply rejection at
+100 kHz, because the main gates no longer load PG directly: at ss_cold on the schematic
+leaves it read 3.10 %/V with 31 kohm, 2.94 %/V with 52 kohm and 2.68 %/V with 83 kohm,
+against the 3 %/V row. The mirror gained a VSS port for the resistors' substrate.
+
+The same 83 kohm as eight units of 19.7 um, the core string's unit, stopped the start-up
+bench at ss_cold and -40 C and the dc bench at ss_cold, code 31, on "timestep too small"
+in the isolbox diode on RTOP, at 50 ps and 0.2 us, on the drawn leaves. We did not find
+why. Four units of twice the length ran both cases through (6.8 us of start-up and 0.087%
+of line), and the power bench at ff_hot, -40 C read the same wake overshoot with either
+chain (104.4% and 104.3%).
+
+Leakage in power-down
+---------------------
+
+The disabled supply current is read from the power bench's transient over the 20 us
+before the wake, after 180 us with EN low, never from an operating point. In that state
+every node sits at a rail or at its leakage balance:
+
+- PG, PC, the mirror's gates and the start-up's WIN are at VDD. KICK, GN, RTOP, SENSE and
+  VBN are at VSS. The outputs sit at about 0.3 V, where the next stage's diode takes the
+  mirror's leakage.
+- rtrim's switches see 0 V, since RTOP and every node of the resistor are at VSS.
+- The divider is open in XMDE, which holds the full supply; XMDP and XMDN carry its
+  leakage only.
+- Each of the 22 inverters (rtrim's 16, the start-up's pair and the two blocks' EN
+  buffers) holds VDD across one off device.
+- Every PMOS drain at VSS or at an output holds the full supply to its NWell: the
+  mirror's cascode drains (96 um of width an output), the core's M3C (drain on KICK) and
+  the sense copy's cascode (drain on SENSE).
+
+Block ammeters in a copy of the power deck on the schematic leaves, at ff_hot, 125 C and
+3.6 V, read the mirror 9.6 nA, the core 1.8 nA, the start-up 1.4 nA and rtrim 1.0 nA.
+The mirror's current is the junction of its cascodes' drains, about 23 pA an um of PMOS
+drain width at 3.3 V of reverse bias in the kit's PSP junction model (a single 48/4.8 um
+PMOS read 1.10 nA with its drain at 0.3 V, 0.98 nA at l = 20 um, so the channel adds
+little). The isolbox junctions of M2's wells sit on RTOP, which is at VSS, so they leak
+nothing.
+
+The NWell-to-substrate junctions of every well at VDD are in neither the schematics nor
+the capacitance extraction. ``tools/nwell_junctions.py`` reads each drawn leaf's NWell
+(leaving out the rings of M2's isolated wells, which their isolbox carries), takes the
+mirror's well from the footprint of 20 of its units until it is drawn, and writes
+``benches/nwell_junctions.inc``, the kit's ddnwpsub diode at each area and perimeter on a
+source of its own. The power bench prints that current (``disabled_wells_na``), the
+simulated supply current (``disabled_simulated_na``) and their sum, which the row holds.
+At 125 C and 3.6 V the kit's model gives 2.6 nA for the core's 2650 um^2, 1.1 nA for the
+start-up's 970 um^2, 1.9 nA for rtrim's 870 um^2 and 5.3 nA for the mirror's estimated
+6670 um^2, 10.9 nA in all. At 27 C the model gives picoamperes.
+
+So ff_hot at 125 C reads about 25 nA against 20 nA, and each output 2.4 nA against
+1 nA. Three attempts, each run with the power and supply benches on the schematic leaves:
+
+1. As built, with the cascodes at the core's unit (2 x 48/4.8 um an output): 24.7 nA and
+   2.40 nA at ff_hot, 125 C. Every other row holds.
+2. Cascodes of 2 x 12/1.6 um an output, three quarters of the main devices' W/L: 18.0 nA
+   and 0.74 nA, but the supply rejection at tt read 0.53 %/V at 10 kHz and 4.6 %/V at
+   100 kHz, against 0.5 and 3 %/V.
+3. Cascodes of 2 x 16/1.6 um, the main devices' W/L (about 0.95 nA an output): the
+   rejection read 0.50 %/V and 4.2 %/V at ss_cold. At tt, 2 x 16/3.2 um read 0.50 and
+   4.1 %/V, and 2 x 12/2.4 um 0.52 and 4.3 %/V.
+
+The rejection follows the cascodes' gate area, not their W/L or length, and rises with
+frequency from 1 kHz on, where the core's own PG ripple grows by 40%. Capacitors of up to
+6 pF from PC to VDD or to the cascodes' sources, in place of the lost gate area, restored
+the 100 kHz figure only in part and the 10 kHz figure not at all. So the narrow cascode
+costs two rows that hold today. The design keeps attempt 1, and rows
+``disabled_supply_current`` and ``disabled_output`` stand in ``signoff/pending`` with
+their best figures. The leakage is the mirror's, which is drawn next, so the cascode and
+the well are the place to look again.
+
+Saturation margin and the switches
+----------------------------------
+
+The margin bench held every core and mirror device with distinct drain and source to
+saturation, and the EN buffer's conducting devices, at Vds = 0, read -1.9 V. The bench now
+keeps only the devices whose gate is on one of the analog gate lines (PG, PC, KICK, GN and
+the mirror's filtered gate), which are every device that the bias path needs in
+saturation.

@@ -4,15 +4,12 @@
 * 83 kohm of rppd ahead of the main gates' 9 pF, about 0.75 us, so that the core's overshoot
 * when the start-up releases at a wake (up to 2.1 times its running current at ff, -40 C)
 * does not reach the outputs. 52 kohm let 1.28 times through at that corner and moved the
-* supply rejection at 100 kHz from 2.7 to 2.9 %/V at ss_cold.
-XRG1 PG gate1 VSS rppd w=0.5u l=19.7u b=0   ; 8 x 10.4 kohm, the core's PMOS string unit
-XRG2 gate1 gate2 VSS rppd w=0.5u l=19.7u b=0
-XRG3 gate2 gate3 VSS rppd w=0.5u l=19.7u b=0
-XRG4 gate3 gate4 VSS rppd w=0.5u l=19.7u b=0
-XRG5 gate4 gate5 VSS rppd w=0.5u l=19.7u b=0
-XRG6 gate5 gate6 VSS rppd w=0.5u l=19.7u b=0
-XRG7 gate6 gate7 VSS rppd w=0.5u l=19.7u b=0
-XRG8 gate7 GATE VSS rppd w=0.5u l=19.7u b=0
+* supply rejection at 100 kHz from 2.7 to 2.9 %/V at ss_cold. Eight units of half this
+* length stopped the start-up bench at ss_cold, -40 C, on "timestep too small" at 50 ps.
+XRG1 PG gate1 VSS rppd w=0.5u l=39.4u b=0   ; 4 x 20.8 kohm
+XRG2 gate1 gate2 VSS rppd w=0.5u l=39.4u b=0
+XRG3 gate2 gate3 VSS rppd w=0.5u l=39.4u b=0
+XRG4 gate3 GATE VSS rppd w=0.5u l=39.4u b=0
 
 * OUTPUT 0
 XM0A X0 GATE VDD VDD sg13_hv_pmos w=48u l=4.8u ng=6   ; core unit at 5 uA each, 460 um2 an output for 0.26% sigma

@@ -1,25 +1,21 @@
-import argparse
 from pathlib import Path
 
 import numpy
 
+import plot_runs
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 TEMPERATURES = ["-40", "125"]
-ENTRY_US = 40.0
-WAKE_US = 240.0
+ENTRY_US = 30.0
+WAKE_US = 130.0
 
 
 def main():
-    parser = argparse.ArgumentParser(description="IOUT0 at the entry and the wake from the power bench's run folders")
-    parser.add_argument("--runs", default="build/signoff/rosterbias/spec/power",
-                        help="the power bench's folder of a signoff run, one folder a corner and temperature")
-    parser.add_argument("--out", default="doc/power.png")
-    arguments = parser.parse_args()
+    arguments = plot_runs.arguments("IOUT0 at the entry and the wake from the power bench's run folders",
+                                    "the power bench's folder of a signoff run, one folder a corner and temperature",
+                                    "build/signoff/rosterbias/spec/power", "doc/power.png")
     runs = Path(arguments.runs)
-
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
+    pyplot = plot_runs.pyplot()
 
     figure, (entry, wake) = pyplot.subplots(1, 2, figsize=(9.6, 3.6))
     for corner in CORNERS:
@@ -36,7 +32,7 @@ def main():
             line = entry.plot(time[near_entry] - ENTRY_US, iout[near_entry] / running * 100, label=label)[0]
             near_wake = (time > WAKE_US - 1) & (time < WAKE_US + 15)
             wake.plot(time[near_wake] - WAKE_US, iout[near_wake] / settled * 100, color=line.get_color(), label=label)
-    for axis, title in ((entry, "EN falls at 0"), (wake, "EN rises at 0, after 200 us low")):
+    for axis, title in ((entry, "EN falls at 0"), (wake, "EN rises at 0, after 100 us low")):
         axis.axhline(120, color="grey", linewidth=0.8)
         axis.set_xlabel("time (us)")
         axis.set_title(title, fontsize=9)

@@ -1,24 +1,20 @@
-import argparse
 import re
 from pathlib import Path
 
 import numpy
+
+import plot_runs
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SETTING = re.compile(r"code(\d+)_tc(\d+)_ac\.txt$")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="supply rejection and step curves from the supply bench's run folders")
-    parser.add_argument("--runs", default="build/signoff/rosterbias/spec/supply",
-                        help="the supply bench's folder of a signoff run, one folder a corner")
-    parser.add_argument("--out", default="doc/supply.png")
-    arguments = parser.parse_args()
+    arguments = plot_runs.arguments("supply rejection and step curves from the supply bench's run folders",
+                                    "the supply bench's folder of a signoff run, one folder a corner",
+                                    "build/signoff/rosterbias/spec/supply", "doc/supply.png")
     runs = Path(arguments.runs)
-
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
+    pyplot = plot_runs.pyplot()
 
     figure, (rejection, step) = pyplot.subplots(1, 2, figsize=(9.6, 3.6))
     for corner in CORNERS:
