@@ -10,7 +10,8 @@ to cancel it. A 5-bit rppd segment in that resistor trims the current, a 3-bit T
 sets the resistor's slope for each part, both picked from a room and a hot insertion at
 production test, and a cascoded PMOS mirror copies the branch current 1:2 into each
 output. A current-mode start-up kicks both core loops and then switches itself off.
-Every device is sg13_hv MOS, rppd or cap_cmim.
+EN low powers the macro down to the leakage of its devices and wells, and EN high wakes
+it through the same start-up. Every device is sg13_hv MOS, rppd or cap_cmim.
 
 The design has no logic. The trim codes arrive on static pins from the chip's fuse
 register, so there is no RTL, no RTL bench and no OpenROAD flow.
@@ -76,7 +77,7 @@ Operating conditions
 Figures
 -------
 
-Every figure below comes from the ``.ci/run`` of commit 3264e50 on a clean clone (CI in
+Every figure below comes from the ``.ci/run`` of commit c1f6673 on a clean clone (CI in
 the Run column), from its ``signoff run signoff/rosterbias.toml``, unless the Run column
 names another run. Where a corner is named, the value is the worst over tt (3.3 V, 27 C),
 ss_cold (ss, rppd bcs, 2.7 V, -40 C) and ff_hot (ff, rppd wcs, 3.6 V, 125 C). In the
@@ -104,8 +105,8 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - The same, 30 fixed mismatch seeds (``iout_trimmed_mismatch``)
      - 3%
-     - 1.26%
-     - tt, seed 17
+     - 1.27%
+     - tt, seed 15
      - drawn
      - CI
    * - The same, 30 seeds at ss_cold and at ff_hot
@@ -164,7 +165,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Start-up to 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (``startup_time``)
      - 20 us
-     - 7.19 us
+     - 7.58 us
      - ss_cold, 125 C
      - drawn
      - CI
@@ -188,14 +189,14 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Output noise at 1 kHz (``noise_stretch``, stretch)
      - 20 pA/rtHz
-     - 14.8 pA/rtHz
-     - ff_hot (13.9 tt, 13.8 ss_cold)
+     - 15.2 pA/rtHz
+     - ff_hot (14.3 tt, 14.1 ss_cold)
      - drawn, .noise
      - CI
    * - The same from the model
      -
-     - 16.2 pA/rtHz
-     - ff_hot (15.2 tt, 15.1 ss_cold)
+     - 16.5 pA/rtHz
+     - ff_hot (15.5 tt, 15.4 ss_cold)
      - model
      - CI
    * - Untrimmed output after a 1 us ramp, mid code, tt (``function_tt``)
@@ -219,7 +220,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - ``make crossings`` (doc/crossings.rst)
    * - Core ripple over the last 50 us of the 1 ms ramp (``release_stability``)
      - 1%
-     - 4.1e-6 %
+     - 4.5e-6 %
      - ss_cold, 125 C
      - drawn
      - CI
@@ -267,7 +268,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - ``make model-records``
    * - Release trip, core branch current (own row ``release_threshold``)
      - 0.1 to 1.85 uA
-     - 0.386 to 1.299 uA
+     - 0.386 to 1.289 uA
      - ss_cold -40 C to ff_hot -40 C
      - drawn core and start-up, forced branch current
      - CI
@@ -297,26 +298,92 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - CI
    * - Supply rejection of IOUT0 at 10 kHz, at the picked and the mid codes (own row ``supply_rejection_10k``)
      - 0.5 %/V
-     - 0.31 %/V
-     - ff_hot, mid code (0.25 tt, 0.26 ss_cold)
+     - 0.20 %/V
+     - ff_hot (0.11 tt, 0.10 ss_cold)
      - drawn
      - CI
    * - The same at 100 kHz (own row ``supply_rejection_100k``)
      - 3 %/V
-     - 2.13 %/V
-     - ss_cold, codes 9 and 4 (1.91 tt, 1.93 ff_hot)
+     - 1.63 %/V
+     - ss_cold (1.43 tt, 1.41 ff_hot)
      - drawn
      - CI
    * - Largest move of IOUT0 for a 100 mV supply step with 1 us edges (own row ``supply_step``)
      - 0.5%
-     - 0.29%
-     - ss_cold, codes 9 and 4 (0.24% tt, 0.23% ff_hot)
+     - 0.22%
+     - ss_cold (0.17% tt, 0.13% ff_hot)
      - drawn
      - CI
    * - Settling of IOUT0 to 0.1% after each edge of that step (own row ``supply_step_settle``)
      - 10 us
-     - 2.95 us
-     - ff_hot (2.80 tt, 2.93 ss_cold)
+     - 2.76 us
+     - ff_hot (2.51 tt, 2.69 ss_cold)
+     - drawn
+     - CI
+   * - Supply current with EN low, read 80 to 100 us into a power-down: simulated, plus the NWell junctions computed from the kit's diode model (own row ``disabled_supply_current``)
+     - 20 nA
+     - 23.6 nA (12.5 simulated, 11.1 NWell), missed, in ``signoff/pending``
+     - ff_hot, 125 C (16.2 tt, 14.1 ss_cold at 125 C; 0.52 nA at most at -40 C)
+     - drawn, NWell computed
+     - CI
+   * - Each output with EN low (own row ``disabled_output``)
+     - 1 nA
+     - 2.40 nA, missed, in ``signoff/pending``
+     - ff_hot, 125 C (0.92 tt, 0.54 ss_cold at 125 C; 0.10 nA at most at -40 C)
+     - drawn
+     - CI
+   * - Every output under 1% of its running value after EN falls (own row ``entry_time``)
+     - 10 us
+     - 1.16 us
+     - ff_hot, 125 C
+     - drawn
+     - CI
+   * - Highest output after EN falls (own row ``entry_overshoot``)
+     - 120%
+     - 101.0%
+     - ff_hot, -40 C
+     - drawn
+     - CI
+   * - PG within 0.1 V of the supply after EN falls (``pg_pullup_us``, printed)
+     -
+     - 1.61 to 1.91 us
+     - ss_cold -40 C to ff_hot 125 C
+     - drawn
+     - CI
+   * - Core at 95% after EN rises, supply held, after 100 us of power-down (own row ``wake_time``)
+     - 20 us
+     - 8.08 us
+     - ss_cold, 125 C
+     - drawn
+     - CI
+   * - Highest output after the wake (own row ``wake_overshoot``)
+     - 120%
+     - 104.4%
+     - ff_hot, -40 C (100.0% in the other cases)
+     - drawn
+     - CI
+   * - PWD falls from EN falling to the end of the wake (own row ``wake_releases``)
+     - exactly 1
+     - 1
+     - every corner, both temperature ends
+     - drawn
+     - CI
+   * - EN rising halfway up a 100 us supply ramp: core at 95% after the supply crosses 2.7 V, highest output, PWD falls (own rows ``wake_time_ramp``, ``wake_overshoot_ramp``, ``release_count_ramp``)
+     - 20 us; 120%; exactly 1
+     - 0 us (at 95% before the crossing); 100%; 1
+     - every corner
+     - drawn
+     - CI
+   * - Core at 95% after EN low pulses of 100 ns, 1 us and 10 us, TRIM0 rising in the last (own row ``pulse_wake_time``)
+     - 20 us
+     - 7.23 us
+     - ss_cold (5.08 tt, 5.24 ff_hot)
+     - drawn
+     - CI
+   * - Highest output over each pulse and the 30 us after it (own row ``pulse_overshoot``); PWD falls after a pulse (``pulse_releases``)
+     - 120%; at most 1
+     - 100.6%; 1
+     - ff_hot; every corner
      - drawn
      - CI
    * - Output impedance of each output
@@ -334,11 +401,12 @@ as the model bench fitted it in the same run. Codes are given as value code and 
 
 Each drawn block also passed its own configuration in the same run, with zero DRC errors
 in the kit's deck, an LVS match and one row on the extracted block alone: core
-``startup_time`` 7.20 us (ss_cold, 125 C), rtrim ``iout_trimmed`` 0.51% (ss_cold) and
-start-up ``startup_residual`` 0.217 nA (ff_hot, 125 C). The seven planted faults of the
+``startup_time`` 7.64 us (ss_cold, 125 C), rtrim ``iout_trimmed`` 0.51% (ss_cold) and
+start-up ``startup_residual`` 0.217 nA (ff_hot, 125 C). The eight planted faults of the
 models configuration (doubled value step, inverted value sign and doubled TC step in the
-trim module, rtrim value bits swapped, start-up path cut, caught twice, and one mirror
-unit off) and the start-up's layout fault were all caught.
+trim module, rtrim value bits swapped, start-up path cut, caught twice, one mirror unit
+off, and the start-up latch's reset by EN left out) and the start-up's layout fault were
+all caught.
 
 Trim
 ----
@@ -650,14 +718,15 @@ Curves
    IOUT0's supply rejection against frequency (left, from the AC source in the supply
    source behind 1 ohm and 1 nF) at the picked codes and the mid code (dashed), and
    IOUT0 through the 100 mV supply step at the picked codes (right), at the three corners.
-   Drawn from the supply bench's run folders of the CI run of commit 3264e50 by
+   Drawn from the supply bench's run folders of the CI run of commit c1f6673 by
    ``tools/plot_supply.py``.
 
 .. figure:: power.png
 
    IOUT0 into its next stage at the entry (left, EN falling at 0) and at the wake after
    200 us of power-down (right, EN rising at 0), supply held, at the three corners and both
-   temperature ends. Drawn from the power bench's run folders by ``tools/plot_power.py``.
+   temperature ends, on the drawn leaves. Drawn from the power bench's run folders of the
+   CI run of commit c1f6673 by ``tools/plot_power.py``.
 
 .. figure:: noise.png
 

@@ -279,9 +279,10 @@ covers it.
        inverter pair to the armed state. XMSR is a 0.3/10 um NMOS, stronger than the
        running sense copy but slow on SENSE, so that the re-arm comes as the core's
        current falls (doc/notes.rst, "Crowbar at the re-arm").
-     - rows ``wake_time`` (WAKE_TIME) and ``wake_releases`` at every corner and both
-       temperature ends, ``pulse_wake_time`` (PULSE_WAKE); fault
-       ``sense_reset_missing`` (schematic and layout, caught by ``wake_time``)
+     - rows ``wake_time`` (8.08 us at most, ss_cold, 125 C) and ``wake_releases`` (one
+       fall in every case) at every corner and both temperature ends,
+       ``pulse_wake_time`` (7.23 us); fault ``sense_reset_missing`` (schematic and
+       layout, caught by ``wake_time``); all in the CI run of commit c1f6673
    * - R26
      - The armed state closes the divider's switch, so a power-down that only clamps
        VBN leaves the diode XMDP with the full supply across it, 5 to 8 uA.
@@ -289,9 +290,10 @@ covers it.
      - XMDE opens the divider in series while EN is low, and XMVB holds VBN at VSS
        behind it. At the entry XMDE opens before PWU closes the divider's own switch,
        so the divider never conducts into the clamp.
-     - row ``disabled_supply_current`` at every corner (DISABLED; pending at ff_hot,
-       125 C, where the mirror's cascode drains leak, doc/notes.rst, "Leakage in
-       power-down")
+     - row ``disabled_supply_current`` at every corner (16.2 nA at tt and 14.1 nA at
+       ss_cold, both at 125 C, in the CI run of commit c1f6673; 23.6 nA at ff_hot, 125 C,
+       missed and in ``signoff/pending``, where the mirror's cascode drains leak,
+       doc/notes.rst, "Leakage in power-down")
    * - M1
      - The disabled current must be budgeted node by node in the power-down state, with
        the NWell-to-substrate junctions (about 1e4 um^2, 3 to 5 nA at 125 C), which no
@@ -300,7 +302,7 @@ covers it.
      - doc/notes.rst, "Leakage in power-down", gives each block's current at ff_hot,
        125 C and the voltages that its devices hold. ``tools/nwell_junctions.py`` takes
        every drawn well at VDD from the GDS and the mirror's from its unit footprints,
-       and the power bench adds the kit's ddnwpsub current for them (10.9 nA at 125 C,
+       and the power bench adds the kit's ddnwpsub current for them (11.1 nA at 125 C,
        3.6 V) to the simulated current.
      - row ``disabled_supply_current``; ``tests/test_nwell_junctions.py`` checks the
        include against the drawn leaves
@@ -311,12 +313,13 @@ covers it.
        ``entry_overshoot`` at 120%. The first wake overshot by 2.1 times at ff, -40 C,
        and the mirror's gates now sit behind 83 kohm (doc/notes.rst, "Overshoot at the
        wake").
-     - rows ``entry_overshoot`` (ENTRY_OVER), ``wake_overshoot`` (WAKE_OVER) and
-       ``pulse_overshoot`` (PULSE_OVER)
+     - rows ``entry_overshoot`` (101.0%), ``wake_overshoot`` (104.4%) and
+       ``pulse_overshoot`` (100.6%), all at ff_hot, in the CI run of commit c1f6673
    * - M3
      - A 100 ns EN pulse can be shorter than the PG switch's pull-up.
      - moderate
-     - The power bench prints the pull-up time (``pg_pullup_us``, PG_PULLUP). A shorter
+     - The power bench prints the pull-up time (``pg_pullup_us``, 1.61 to 1.91 us in the
+       CI run of commit c1f6673). A shorter
        pulse leaves the core running and the start-up released, and a longer one stops
        the core and re-arms it; the pulse bench checks 100 ns, 1 us and 10 us, with a
        trim code change inside the last.

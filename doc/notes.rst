@@ -643,8 +643,9 @@ XMDC lets go of it. At the wake EN closes XMDE and releases XMVB with PWU still 
 the divider sets VBN and the start currents as it does on a supply ramp.
 
 The PG pull-up time sets the shortest EN pulse that stops the core. The power bench prints
-it as ``pg_pullup_us``, the time from EN falling until PG is within 0.1 V of the supply.
-A pulse shorter than that leaves the core running, and SENSE, which XMSR discharges only
+it as ``pg_pullup_us``, the time from EN falling until PG is within 0.1 V of the supply:
+1.61 to 1.91 us over the corners and both temperature ends in the CI run of commit
+c1f6673. A pulse shorter than that leaves the core running, and SENSE, which XMSR discharges only
 as the sense copy's current falls, keeps the start-up released. A longer pulse stops the
 core and re-arms the start-up. The EN pulse bench runs 100 ns, 1 us and 10 us.
 
@@ -685,11 +686,12 @@ enough (176% and 184%, 155% with both), and both would have moved the start-up's
 margins.
 
 The mirror's main gates now sit behind 83 kohm of rppd (four 0.5/39.4 um units) against
-their 9 pF, so that the outputs follow the core with about 0.75 us of lag. 31 kohm left
-128% at ff_hot, -40 C, and 83 kohm 101%, on the schematic leaves. The filter also moves the supply rejection at
-100 kHz, because the main gates no longer load PG directly: at ss_cold on the schematic
-leaves it read 3.10 %/V with 31 kohm, 2.94 %/V with 52 kohm and 2.68 %/V with 83 kohm,
-against the 3 %/V row. The mirror gained a VSS port for the resistors' substrate.
+their 9 pF, so that the outputs follow the core with about 0.75 us of lag. On the
+schematic leaves 31 kohm left 128% at ff_hot, -40 C, and 83 kohm 101%. The filter also
+moves the supply rejection at 100 kHz, because the main gates no longer load PG
+directly: at ss_cold on the schematic leaves it read 3.10 %/V with 31 kohm, 2.94 %/V with
+52 kohm and 2.68 %/V with 83 kohm, against the 3 %/V row. The CI run of commit c1f6673 on
+the drawn leaves read 1.63 %/V there. The mirror gained a VSS port for the resistors' substrate.
 
 The same 83 kohm as eight units of 19.7 um, the core string's unit, stopped the start-up
 bench at ss_cold and -40 C and the dc bench at ss_cold, code 31, on "timestep too small"
@@ -702,12 +704,12 @@ Leakage in power-down
 ---------------------
 
 The disabled supply current is read from the power bench's transient over the 20 us
-before the wake, after 180 us with EN low, never from an operating point. In that state
+before the wake, 80 to 100 us after EN fell, never from an operating point. In that state
 every node sits at a rail or at its leakage balance:
 
 - PG, PC, the mirror's gates and the start-up's WIN are at VDD. KICK, GN, RTOP, SENSE and
-  VBN are at VSS. The outputs sit at about 0.3 V, where the next stage's diode takes the
-  mirror's leakage.
+  VBN are at VSS. The outputs sit low, where the next stage's diode takes the mirror's
+  leakage.
 - rtrim's switches see 0 V, since RTOP and every node of the resistor are at VSS.
 - The divider is open in XMDE, which holds the full supply; XMDP and XMDN carry its
   leakage only.
@@ -732,12 +734,15 @@ mirror's well from the footprint of 20 of its units until it is drawn, and write
 ``benches/nwell_junctions.inc``, the kit's ddnwpsub diode at each area and perimeter on a
 source of its own. The power bench prints that current (``disabled_wells_na``), the
 simulated supply current (``disabled_simulated_na``) and their sum, which the row holds.
-At 125 C and 3.6 V the kit's model gives 2.6 nA for the core's 2650 um^2, 1.1 nA for the
+At 125 C and 3.6 V the kit's model gives 2.6 nA for the core's 2650 um^2, 1.3 nA for the
 start-up's 970 um^2, 1.9 nA for rtrim's 870 um^2 and 5.3 nA for the mirror's estimated
-6670 um^2, 10.9 nA in all. At 27 C the model gives picoamperes.
+6670 um^2, 11.1 nA in all. At 27 C the model gives picoamperes.
 
-So ff_hot at 125 C reads about 25 nA against 20 nA, and each output 2.4 nA against
-1 nA. Three attempts, each run with the power and supply benches on the schematic leaves:
+So ff_hot at 125 C reads about 25 nA against 20 nA on the schematic leaves, and each
+output 2.4 nA against 1 nA. The CI run of commit c1f6673 on the drawn leaves read 23.6 nA
+(12.5 nA simulated and 11.1 nA of NWell) and 2.40 nA there, and 16.2 nA and 0.92 nA at tt
+and 125 C. Three attempts, each run with the power and supply benches on the schematic
+leaves:
 
 1. As built, with the cascodes at the core's unit (2 x 48/4.8 um an output): 24.7 nA and
    2.40 nA at ff_hot, 125 C. Every other row holds.

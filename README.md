@@ -48,12 +48,13 @@ start-up's release does not reach the outputs.
 ## Results
 
 The core, rtrim and the start-up are drawn (see Layout below). Every figure of the tables
-comes from the `signoff run signoff/rosterbias.toml` that `.ci/run` made on commit 3264e50
-on a clean clone (its table is build/signoff/rosterbias/spec/table.md; every configuration
-ended in SIGNOFF PASS, all 451 tests passed and the rule script passed. The whole of
-`.ci/run` took 834 s (14 minutes) on 8 cores with an empty HOME and only /usr/local/bin,
-/usr/bin and /bin on the PATH, the virtual environment included: 534 s of rows and 204 s
-of planted faults). In
+comes from the `signoff run signoff/rosterbias.toml` that `.ci/run` made on commit c1f6673
+on a clean clone (its table is build/signoff/rosterbias/spec/table.md). All 454 tests and
+the rule script passed, core, rtrim and startup ended in SIGNOFF PASS, and rosterbias
+ended in SIGNOFF OPEN, because two power-down rows stand in `signoff/pending` (below). The
+whole of `.ci/run` took 1540 s (26 minutes) on 8 cores with an empty HOME and only
+/usr/local/bin, /usr/bin and /bin on the PATH, the virtual environment included: 943 s of
+rows and 471 s of planted faults. In
 that run those three leaves are the netlists that Magic extracted from their layouts, with
 wiring capacitance; the mirror and the routes between the blocks are schematic with
 estimated wire loads, and the isolated wells' junctions come from the kit's isolbox model.
@@ -69,15 +70,15 @@ corner, source and run, the model's parameters and the main curves.
 | Output error after a 1 us ramp, mid code, tt (function_tt) | 5% | 2.17% | tt | drawn leaves, mirror schematic |
 | Output error after a 1 us ramp, mid code, untrimmed (function) | 40% | 11.8% | ff_hot | drawn leaves, mirror schematic |
 | Output error at the codes the production trim picks (iout_trimmed) | 3% | 0.51% | ss_cold, codes 9 and 4, trimmed at 27 C, 3.3 V | drawn leaves, mirror schematic |
-| The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.26% | tt, seed 17 | drawn leaves, mirror schematic |
+| The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.27% | tt, seed 15 | drawn leaves, mirror schematic |
 | Output change over 2.7 to 3.6 V (line) | 2% | 0.10% | ff_hot | drawn leaves, mirror schematic |
 | Output change for 0.3 V to VDD - 0.8 V at 2.7 V (compliance) | 1% | 0.0035% | ff_hot | drawn leaves, mirror schematic |
 | Supply current less the four outputs (supply_current) | 35 uA | 9.8 uA | tt | drawn leaves, mirror schematic |
 | Replica gm drift over -40 to 125 C at the picked codes (gm_drift) | 10% | 0.55% | ff_hot | drawn leaves, mirror schematic |
-| Core at 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (startup_time) | 20 us | 7.2 us | ss_cold, 125 C | drawn leaves, mirror schematic |
+| Core at 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (startup_time) | 20 us | 7.6 us | ss_cold, 125 C | drawn leaves, mirror schematic |
 | Start current left after release, KICK and PG paths (startup_residual) | 10 nA | 0.22 nA | ff_hot, 125 C | drawn leaves, mirror schematic |
 | Core ripple over the last 50 us of the 1 ms ramp run (release_stability) | 1% | 4e-6 % | ss_cold, 125 C | drawn leaves, mirror schematic |
-| Output noise at 1 kHz, from .noise (noise_stretch, stretch) | 20 pA/rtHz | 14.8 pA/rtHz | ff_hot | drawn leaves, mirror schematic |
+| Output noise at 1 kHz, from .noise (noise_stretch, stretch) | 20 pA/rtHz | 15.2 pA/rtHz | ff_hot | drawn leaves, mirror schematic |
 | gm drift, stretch goal (gm_drift_stretch) | 5% | 0.55% | ff_hot | drawn leaves, mirror schematic |
 | Python model against transistors on output current (model_agreement) | 2% | 0.55% | ff_hot | model, fitted in the same run on the drawn leaves and the schematic mirror |
 
@@ -91,7 +92,7 @@ doc/design_review.rst), from the same run:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Core branch current that releases the start-up (release_threshold) | 0.1 to 1.85 uA | 0.386 to 1.299 uA | ss_cold and ff_hot, -40 C | drawn core and start-up |
+| Core branch current that releases the start-up (release_threshold) | 0.1 to 1.85 uA | 0.386 to 1.289 uA | ss_cold and ff_hot, -40 C | drawn core and start-up |
 | Compliance at code 31, 125 C, 2.7 V (compliance_trimmed_hot) | 1% | 0.0044% | ss_cold | drawn leaves, mirror schematic |
 | Line at codes 0 and 31 (line_code_ends) | 2% | 0.15% | ff_hot, code 31 | drawn leaves, mirror schematic |
 | Least step between neighbouring codes, tt (trim_step_min) | at least 1.5% | 1.63% | tt | drawn leaves, mirror schematic |
@@ -101,10 +102,10 @@ doc/design_review.rst), from the same run:
 | IOUT0 at code 31 above code 16, tt (trim_span_up) | at least 30% | 39.4% | tt | drawn leaves, mirror schematic |
 | Least Vds less vdss of any core or mirror device at the picked codes, -40 and 125 C, 2.7 and 3.6 V (saturation_margin) | at least 50 mV | 72.3 mV, M4 | ss_cold, -40 C, 2.7 V | drawn leaves, mirror schematic |
 | PWD falls a supply ramp (release_count) | at most 1 | 1 | every corner | drawn leaves, mirror schematic |
-| IOUT0's supply rejection at 10 kHz, picked and mid codes (supply_rejection_10k) | 0.5 %/V | 0.31 %/V | ff_hot, mid code | drawn leaves, mirror schematic |
-| The same at 100 kHz (supply_rejection_100k) | 3 %/V | 2.13 %/V | ss_cold, codes 9 and 4 | drawn leaves, mirror schematic |
-| Move of IOUT0 for a 100 mV supply step with 1 us edges (supply_step) | 0.5% | 0.29% | ss_cold, codes 9 and 4 | drawn leaves, mirror schematic |
-| Settling of IOUT0 to 0.1% after each edge of that step (supply_step_settle) | 10 us | 2.95 us | ff_hot | drawn leaves, mirror schematic |
+| IOUT0's supply rejection at 10 kHz, picked and mid codes (supply_rejection_10k) | 0.5 %/V | 0.20 %/V | ff_hot | drawn leaves, mirror schematic |
+| The same at 100 kHz (supply_rejection_100k) | 3 %/V | 1.63 %/V | ss_cold | drawn leaves, mirror schematic |
+| Move of IOUT0 for a 100 mV supply step with 1 us edges (supply_step) | 0.5% | 0.22% | ss_cold | drawn leaves, mirror schematic |
+| Settling of IOUT0 to 0.1% after each edge of that step (supply_step_settle) | 10 us | 2.76 us | ff_hot | drawn leaves, mirror schematic |
 
 The TC trim's rows, from the same run:
 
@@ -122,9 +123,34 @@ The TC trim's rows, from the same run:
 | Value steps, spans and monotonic at TC codes 0 and 7 (trim_*_tc_ends) | as the rows above | 1.63% to 2.56%, 25.19% and 39.45% at tt; 1.57% least step | tt; ff_hot, TC 0 | drawn leaves, mirror schematic |
 | Saturation margin at forced TC codes 0 and 7 (saturation_margin_tc_ends) | at least 50 mV | 63.0 mV | ff_hot, TC 7 | drawn leaves, mirror schematic |
 
-The seven planted faults of the configuration were all caught in that run: the trim
+The power-down mode's rows, from the same run (EN low for 100 us with the supply held,
+then high; EN low pulses; EN rising halfway up a supply ramp):
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Supply current with EN low, simulated plus the computed NWell junctions (disabled_supply_current) | 20 nA | 23.6 nA (12.5 simulated, 11.1 NWell), missed, in `signoff/pending` | ff_hot, 125 C; 16.2 nA at tt, 125 C | drawn leaves, mirror schematic |
+| Each output with EN low (disabled_output) | 1 nA | 2.40 nA, missed, in `signoff/pending` | ff_hot, 125 C; 0.92 nA at tt, 125 C | drawn leaves, mirror schematic |
+| Every output under 1% after EN falls (entry_time) | 10 us | 1.16 us | ff_hot, 125 C | drawn leaves, mirror schematic |
+| Highest output after EN falls (entry_overshoot) | 120% | 101.0% | ff_hot, -40 C | drawn leaves, mirror schematic |
+| Core at 95% after EN rises, supply held (wake_time) | 20 us | 8.1 us | ss_cold, 125 C | drawn leaves, mirror schematic |
+| Highest output after the wake (wake_overshoot) | 120% | 104.4% | ff_hot, -40 C | drawn leaves, mirror schematic |
+| PWD falls from the entry to the end of the wake (wake_releases) | exactly 1 | 1 | every case | drawn leaves, mirror schematic |
+| Core at 95% after EN rises on a 100 us supply ramp, from the supply's crossing of 2.7 V (wake_time_ramp, wake_overshoot_ramp, release_count_ramp) | 20 us, 120%, exactly 1 | 0 us (at 95% before the crossing), 100%, 1 | every corner | drawn leaves, mirror schematic |
+| Core at 95% after EN low pulses of 100 ns, 1 us and 10 us, TRIM0 rising in the last (pulse_wake_time) | 20 us | 7.2 us | ss_cold | drawn leaves, mirror schematic |
+| Highest output over each pulse and the 30 us after it (pulse_overshoot) | 120% | 100.6% | ff_hot | drawn leaves, mirror schematic |
+| PWD falls after one pulse (pulse_releases) | at most 1 | 1 | every corner | drawn leaves, mirror schematic |
+
+PG reaches 0.1 V under the supply 1.6 to 1.9 us after EN falls (`pg_pullup_us` of the
+power bench), the time that a pulse needs to stop the core. The two leakage rows miss at
+125 C only, and most at ff: the mirror's cascode drains, 96 um of PMOS drain an output at
+the full supply in power-down, leak 9.6 nA there in the kit's junction model. Narrower
+cascodes met both rows but cost the supply rejection rows; the three recorded attempts
+are in doc/notes.rst, "Leakage in power-down".
+
+The eight planted faults of the configuration were all caught in that run: the trim
 module's doubled value step, inverted value sign and doubled TC step, rtrim's swapped
-value bits, the start-up's cut path (caught twice) and one mirror unit off.
+value bits, the start-up's cut path (caught twice), one mirror unit off, and the start-up
+latch's reset by EN left out (caught by wake_time).
 
 The runs outside CI, at the crossings of the ranges and with mismatch at ss_cold and
 ff_hot, are recorded in doc/crossings.rst. The untrimmed mid-code output reaches 55.5%
@@ -137,8 +163,8 @@ value trim kept and 44.4% with a unit that breaks it. The rise of the current fr
 125 C that holds gm (1.34 times), rppd bcs (1.14) and slow MOS (1.04) stack past the 1.47
 that function_tt leaves, so the row is out of reach on this architecture and stands in
 `signoff/pending` as unmet, with the analysis in doc/crossings.rst. `signoff/pending`
-also lists the parts not built yet: the drawn mirror, the drawn top with its pins and
-abstract, and the power-down mode. `make test` prints the list first.
+also lists the two power-down leakage rows above and the parts not built yet: the drawn
+mirror, and the drawn top with its pins and abstract. `make test` prints the list first.
 
 ## Pins
 
@@ -175,9 +201,9 @@ the klayout module, and wires them with gdstk. `make gds` writes build/gds/BLOCK
 
 | Block | Size | Matching | Wiring capacitance |
 |---|---|---|---|
-| core | 167.2 x 61.3 um | M2 M2 M1 M2 M2 with end dummies, each M2 pair in an isolated p-well (nBuLay in an NWell ring, all tied to RTOP with the body tap) and M1 on the substrate between them; cascodes likewise; M3 M4 M4 M3 halves with end dummies, cascodes likewise; both strings as unit strips with end dummies | 412 fF |
-| rtrim | 247.3 x 70.8 um | TC array: columns of eight short strips interdigitated with the long strips so that bits 1 and 2 centre on the array's middle and bit 0's two paths sit either side of it, end dummies of each kind; value array: bit 4 over the whole array, smaller bits at its middle, end dummies; switches in a row under both | 889 fF |
-| startup | 100.7 x 22.1 um | the l = 10 um divider copies stacked on one gate poly, in one orientation | 113 fF |
+| core | 167.2 x 64.8 um | M2 M2 M1 M2 M2 with end dummies, each M2 pair in an isolated p-well (nBuLay in an NWell ring, all tied to RTOP with the body tap) and M1 on the substrate between them; cascodes likewise; M3 M4 M4 M3 halves with end dummies, cascodes likewise; both strings as unit strips with end dummies, each running on into the five units of its power-down pull; the EN buffer and the two power-down switches between the NMOS and PMOS rows | 448 fF |
+| rtrim | 247.3 x 70.8 um | TC array: columns of eight short strips interdigitated with the long strips so that bits 1 and 2 centre on the array's middle and bit 0's two paths sit either side of it, end dummies of each kind; value array: bit 4 over the whole array, smaller bits at its middle, end dummies; switches in a row under both | 894 fF |
+| startup | 135.3 x 25.1 um | the l = 10 um divider copies stacked on one gate poly, in one orientation; the EN buffer, the SENSE reset and the other power-down switches in the two device rows | 171 fF |
 
 ![core](doc/layout_core.png)
 ![rtrim](doc/layout_rtrim.png)
@@ -185,7 +211,7 @@ the klayout module, and wires them with gdstk. `make gds` writes build/gds/BLOCK
 
 `tools/rules.py` measures LU.b and the wide-metal spacing rules on each drawn block
 (`make rules`, run in CI). On the current layouts the farthest N+ lies 9 um (startup),
-9.3 um (core) and 16 um (rtrim) from a substrate tie, against 20 um, and no wide-metal
+10.2 um (core) and 16 um (rtrim) from a substrate tie, against 20 um, and no wide-metal
 space is short.
 
 ## Layout of the repository
