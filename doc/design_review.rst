@@ -8,9 +8,10 @@ S3). A second round (R11 to R17) ran the first circuit's netlists and read the
 layout and model plan. A third round (R18 to R22) read the plan of the
 temperature-coefficient trim against the kit's rppd model and the CI run of the design
 that had no TC trim. A fourth round (R23 to R27) ran the TC-trimmed design on its
-extracted leaves and read the plans of the power-down mode and of the drawn top; R25 to
-R27 are closed here with the round's moderate findings (M1 to M3), and R23 and R24 wait
-for the drawn mirror and top (``signoff/pending``). Every finding below changed the plan
+extracted leaves and read the plans of the power-down mode and of the drawn top. R25 to
+R27 and the round's moderate findings (M1 to M3) are fixed here; the row that covers R26
+still misses at ff_hot and 125 C, for another cause (the mirror's leakage), and stands in
+``signoff/pending``. R23 and R24 wait for the drawn mirror and top. Every finding below changed the plan
 or the circuit, and each names the test, bench or row of ``signoff/rosterbias.toml`` that
 covers it.
 
