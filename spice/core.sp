@@ -55,10 +55,10 @@ XRPG PG PGF VSS rppd w=1u l=3.5u b=0  ; 1 kohm
 
 * POWER-DOWN
 * EN low pulls PG to VDD and KICK to VSS, each through about 50 kohm, so that both move in
-* about a microsecond. Faster switches coupled PG and PC steps into the mirror, which drove
+* under 2 us. Faster switches coupled PG and PC steps into the mirror, which drove
 * an output spike of 1.7 times its running current into the next stage. GN follows KICK
 * through the string, and PC follows PG, once no current flows.
-XMEN1P en_inverted EN VDD VDD sg13_hv_pmos w=2u l=1u       ; buffer as a trim bit's, l=1u for a tenth of the leakage hot
+XMEN1P en_inverted EN VDD VDD sg13_hv_pmos w=2u l=1u       ; buffer as a trim bit's; l=1u: a tenth of the NMOS leakage hot
 XMEN1N en_inverted EN VSS VSS sg13_hv_nmos w=1u l=1u
 XMEN2P en_buffered en_inverted VDD VDD sg13_hv_pmos w=2u l=1u
 XMEN2N en_buffered en_inverted VSS VSS sg13_hv_nmos w=1u l=1u

@@ -3,8 +3,8 @@
 * GATE FILTER
 * 83 kohm of rppd ahead of the main gates' 9 pF, about 0.75 us, so that the core's overshoot
 * when the start-up releases at a wake (up to 2.1 times its running current at ff, -40 C)
-* does not reach the outputs. 52 kohm let 1.28 times through at that corner and moved the
-* supply rejection at 100 kHz from 2.7 to 2.9 %/V at ss_cold. Eight units of half this
+* does not reach the outputs. 31 kohm let 1.28 times through at that corner, and 52 kohm
+* read 2.9 %/V of supply rejection at 100 kHz at ss_cold against 2.7. Eight units of half this
 * length stopped the start-up bench at ss_cold, -40 C, on "timestep too small" at 50 ps.
 XRG1 PG gate1 VSS rppd w=0.5u l=39.4u b=0   ; 4 x 20.8 kohm
 XRG2 gate1 gate2 VSS rppd w=0.5u l=39.4u b=0

@@ -42,12 +42,12 @@ XI2N PWU PWD VSS VSS sg13_hv_nmos w=1u l=1u
 
 * POWER-DOWN
 * SENSE holds the released state, so EN low resets it, and PWD and PWU follow to the armed
-* state. The divider is then open in series, and only then is VBN held at VSS, so that no
-* start current flows until the wake. The reset is weak: SENSE falls only as the core's
+* state. EN opens the divider in series and holds VBN at VSS before the re-arm closes XMDS,
+* so no start current flows until the wake. The reset is weak: SENSE falls only as the core's
 * current falls, and no fast SENSE edge couples into PC through the sense copy. The sink
 * node's clamp opens first, because at the re-arm XMSG closes before XMCS opens, and that
 * path pulled PG down while the core still ran.
-XMEN1P en_inverted EN VDD VDD sg13_hv_pmos w=2u l=1u       ; buffer as a trim bit's, l=1u for a tenth of the leakage hot
+XMEN1P en_inverted EN VDD VDD sg13_hv_pmos w=2u l=1u       ; buffer as a trim bit's; l=1u: a tenth of the NMOS leakage hot
 XMEN1N en_inverted EN VSS VSS sg13_hv_nmos w=1u l=1u
 XMEN2P en_buffered en_inverted VDD VDD sg13_hv_pmos w=2u l=1u
 XMEN2N en_buffered en_inverted VSS VSS sg13_hv_nmos w=1u l=1u
