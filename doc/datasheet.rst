@@ -175,7 +175,7 @@ as the model bench fitted it in the same run. Codes are given as value code and 
      - ff_hot, 125 C
      - drawn
      - CI
-   * - Output change for 0.3 V to VDD - 0.8 V at 2.7 V (``compliance``)
+   * - Output change for 0.3 V to VDD - 0.8 V at 2.7 V, mid code (``compliance``)
      - 1%
      - 0.0035%
      - ff_hot
@@ -190,13 +190,13 @@ as the model bench fitted it in the same run. Codes are given as value code and 
    * - Output noise at 1 kHz (``noise_stretch``, stretch)
      - 20 pA/rtHz
      - 15.2 pA/rtHz
-     - ff_hot (14.3 tt, 14.1 ss_cold)
+     - ff_hot (14.3 tt, 14.1 ss_cold), each at mid code (16 and 4)
      - drawn, .noise
      - CI
    * - The same from the model
      -
      - 16.5 pA/rtHz
-     - ff_hot (15.5 tt, 15.4 ss_cold)
+     - ff_hot (15.5 tt, 15.4 ss_cold), each at mid code (16 and 4)
      - model
      - CI
    * - Untrimmed output after a 1 us ramp, mid code, tt (``function_tt``)

@@ -71,14 +71,14 @@ corner, source and run, the model's parameters and the main curves.
 | Output error after a 1 us ramp, mid code, untrimmed (function) | 40% | 11.8% | ff_hot | drawn leaves, mirror schematic |
 | Output error at the codes the production trim picks (iout_trimmed) | 3% | 0.51% | ss_cold, codes 9 and 4, trimmed at 27 C, 3.3 V | drawn leaves, mirror schematic |
 | The same over 30 fixed mismatch seeds (iout_trimmed_mismatch) | 3% | 1.27% | tt, seed 15 | drawn leaves, mirror schematic |
-| Output change over 2.7 to 3.6 V (line) | 2% | 0.10% | ff_hot | drawn leaves, mirror schematic |
-| Output change for 0.3 V to VDD - 0.8 V at 2.7 V (compliance) | 1% | 0.0035% | ff_hot | drawn leaves, mirror schematic |
+| Output change over 2.7 to 3.6 V, mid code (line) | 2% | 0.10% | ff_hot | drawn leaves, mirror schematic |
+| Output change for 0.3 V to VDD - 0.8 V at 2.7 V, mid code (compliance) | 1% | 0.0035% | ff_hot | drawn leaves, mirror schematic |
 | Supply current less the four outputs (supply_current) | 35 uA | 9.8 uA | tt | drawn leaves, mirror schematic |
 | Replica gm drift over -40 to 125 C at the picked codes (gm_drift) | 10% | 0.55% | ff_hot | drawn leaves, mirror schematic |
 | Core at 95% after the supply crosses 2.7 V, 1 us and 1 ms ramps (startup_time) | 20 us | 7.6 us | ss_cold, 125 C | drawn leaves, mirror schematic |
 | Start current left after release, KICK and PG paths (startup_residual) | 10 nA | 0.22 nA | ff_hot, 125 C | drawn leaves, mirror schematic |
 | Core ripple over the last 50 us of the 1 ms ramp run (release_stability) | 1% | 4e-6 % | ss_cold, 125 C | drawn leaves, mirror schematic |
-| Output noise at 1 kHz, from .noise (noise_stretch, stretch) | 20 pA/rtHz | 15.2 pA/rtHz | ff_hot | drawn leaves, mirror schematic |
+| Output noise at 1 kHz, from .noise (noise_stretch, stretch) | 20 pA/rtHz | 15.2 pA/rtHz | ff_hot, mid code (16 and 4) | drawn leaves, mirror schematic |
 | gm drift, stretch goal (gm_drift_stretch) | 5% | 0.55% | ff_hot | drawn leaves, mirror schematic |
 | Python model against transistors on output current (model_agreement) | 2% | 0.55% | ff_hot | model, fitted in the same run on the drawn leaves and the schematic mirror |
 
